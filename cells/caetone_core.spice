@@ -1,0 +1,19 @@
+* ============================================================================
+* caetone_core.spice    Caetone analog core, block wiring and wire loads
+* ============================================================================
+.subckt caetone_core ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda vssa
+Xbias  ibias pd_n vbp vbn vbpc vb_div vpre vdda vssa caetone_bias
+Xamp   in tone steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda vssa caetone_amp
+Xdiv   steer steer_dc mid vctl vb_div vdda vssa caetone_div
+Xwien  tone in c0 c1 c2 c3 c4 kick vdda vssa caetone_wien
+Xrect  i_rect vrect vbp vbn pd_n vdda vssa caetone_rect
+Xinteg vrect vref vctl vpre go vbn pd_n vdda vssa caetone_integ
+Xcmp   i_cmp osc vbp vbn pd_n vdda vssa caetone_cmp
+
+* ---------------------------------------------------------------- estimated wire loads
+Cw1 tone  vssa 100f
+Cw2 in    vssa 50f
+Cw3 mid   vssa 30f
+Cw4 vctl  vssa 20f
+Cw5 vrect vssa 20f
+.ends caetone_core

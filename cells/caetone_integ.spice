@@ -1,0 +1,83 @@
+* ============================================================================
+* caetone_integ.spice    Degenerated 5T OTA integrator with preset and clamp
+* ============================================================================
+.subckt caetone_integ vrect vref vctl vpre go vbn pd_n vdda vssa
+
+* ---------------------------------------------------------------- control
+XMpi  pd   pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMni  pd   pd_n vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpg  gon  go   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMng  gon  go   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- OTA
+* Split tail with 8.6 MOhm between the sources: gm near 0.2 uS and a linear
+* range of about +-0.5 V, which the 4 MHz ripple on vrect needs.
+XMa   oa    vref   sa   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb   vint  vrect  sb   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRdg  sa    sb     vssa sky130_fd_pr__res_high_po w=0.35 l=9262            $ 8.6 MOhm
+XMta  sa    vbn    ta   vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, two in series, 1/200 of the NMOS unit
+XMua  ta    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtb  sb    vbn    tb   vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMub  tb    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMla  oa    oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- loop filter
+XCp   vint  vssa   sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5                 $ 0.7 pF ripple capacitor
+XRz1  vint   rz1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz2  rz1    rz2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz3  rz2    rz3    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz4  rz3    rz4    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz5  rz4    rz5    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz6  rz5    rz6    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz7  rz6    rz7    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz8  rz7    rz8    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz9  rz8    rz9    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz10 rz9    rz10   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz11 rz10   rz11   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz12 rz11   rz12   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz13 rz12   rz13   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz14 rz13   rz14   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz15 rz14   rz15   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz16 rz15   rz16   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz17 rz16   rz17   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz18 rz17   rz18   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz19 rz18   rz19   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz20 rz19   vc     vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XCi   vc    vssa   sky130_fd_pr__cap_mim_m3_1 w=111.7 l=111.7               $ 25 pF, zero near 32 kHz with 200 kOhm
+
+* ---------------------------------------------------------------- preset buffer
+* Enabled only during the hold. 20 uA slews 25 pF to vpre within the 1.5 us.
+XMba  bo    vpre   bt   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbb  vpb   vpb    bt   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbl  bo    bo     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbm  vpb   bo     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbt  bt    vbn    be1  vssa sky130_fd_pr__nfet_01v8     w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ 20 uA
+XMe1  be1   pd_n   be2  vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMe2  be2   gon    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- preset switches
+* Both ends of R_z go to vpre while go is low, so C_int starts charged.
+XNp1  vpb   gon    vint vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPp1  vpb   go     vint vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNp2  vpb   gon    vc   vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPp2  vpb   go     vc   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- divider gate
+* Separate hold switch: the divider gate sits low (K near 2.6) while C_int is preset.
+XNg   vint  go     vctl vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPg   vint  gon    vctl vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNh   vctl  gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- clamp
+* One low threshold either side of vpre. At the operating point, some 30 mV
+* from vpre, both devices are far below threshold and leak picoamperes.
+XMcn  vint  vint   vpre vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcp  vint  vint   vpre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- power-down ties
+XMt1  vint  pd     vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt2  vc    pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3  oa    pd_n   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt4  bo    pd_n   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends caetone_integ

@@ -1,0 +1,69 @@
+* ============================================================================
+* caetone_rect.spice    Current-mode full-wave rectifier into R_out
+* ============================================================================
+.subckt caetone_rect i_rect vrect vbp vbn pd_n vdda vssa
+
+* ---------------------------------------------------------------- power-down
+XMpi  pd   pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMni  pd   pd_n vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt1  yhi  pd   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt2  ylo  pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3  i_rect pd vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- input gain stage
+* Regular-threshold input device keeps the input node near 0.75 V, which is
+* the headroom that the PMOS conveyor needs above the NMOS mirror diode.
+XMa   ylo   i_rect vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 2 uA, gain near 50
+XMl   yhi   vbp    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 uA load
+* Low-threshold level shift, below the conveyors' two regular thresholds, so
+* the crossover is class B with a dead band of a few millivolts at the input.
+XMdn  yhi   yhi    ymid vssa sky130_fd_pr__nfet_01v8_lvt w=20.0 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMdp  ymid  ylo    ylo  ymid sky130_fd_pr__pfet_01v8_lvt w=40.0 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ---------------------------------------------------------------- conveyors
+XMcn  pdio  yhi    i_rect vssa sky130_fd_pr__nfet_01v8   w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ carries the negative half
+XMcp  ndio  ylo    i_rect vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the positive half
+
+* ---------------------------------------------------------------- output mirrors
+XMp1  pdio  pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp2  vrect pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn1  ndio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn2  qdio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp3  qdio  qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp4  vrect qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- R_out and filter
+* 27 units of R1 in series, so the set point is a resistor ratio.
+XRo1  vrect  ro1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo2  ro1    ro2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo3  ro2    ro3    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo4  ro3    ro4    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo5  ro4    ro5    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo6  ro5    ro6    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo7  ro6    ro7    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo8  ro7    ro8    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo9  ro8    ro9    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo10 ro9    ro10   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo11 ro10   ro11   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo12 ro11   ro12   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo13 ro12   ro13   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo14 ro13   ro14   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo15 ro14   ro15   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo16 ro15   ro16   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo17 ro16   ro17   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo18 ro17   ro18   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo19 ro18   ro19   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo20 ro19   ro20   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo21 ro20   ro21   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo22 ro21   ro22   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo23 ro22   ro23   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo24 ro23   ro24   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo25 ro24   ro25   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo26 ro25   ro26   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo27 ro26   vssa   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XCf   vrect vssa   sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8                  $ 0.39 pF, pole near 1.5 MHz
+
+* ---------------------------------------------------------------- estimated wire loads
+Cw1 i_rect vssa 20f
+Cw2 vrect  vssa 10f
+.ends caetone_rect
