@@ -33,6 +33,16 @@ class Waveform:
     def __getitem__(self, name):
         return self.columns[_find_column(self.columns, name, self.path)]
 
+    def vector(self, selector):
+        text = str(selector).strip()
+        if not text.isdigit():
+            return self[text]
+        number = int(text)
+        if not 1 <= number <= len(self.columns):
+            raise WaveformError(
+                f"{self.path}: no vector {number}, the file holds {len(self.columns)}")
+        return list(self.columns.values())[number - 1]
+
 
 # ---------------------------------------------------------------- checks
 def _find_column(columns, name, path):
@@ -72,6 +82,14 @@ def _parse_token(token, path, line_number):
 
 
 # ---------------------------------------------------------------- reader
+def _is_data_row(tokens):
+    return all(NUMBER.fullmatch(token) or token.lower() in NOT_FINITE for token in tokens)
+
+
+def _pair_names(names):
+    return len(names) % 2 == 0 and all(name.lower() == "time" for name in names[0::2])
+
+
 def read_waveform(path, signals=None):
     path = Path(path)
     if not path.is_file():
@@ -92,16 +110,32 @@ def read_waveform(path, signals=None):
     if position == len(lines):
         raise WaveformError(f"{path}: no header line, only comments")
 
-    names = lines[position].split()
-    header_line = position + 1
-    if names[0].lower() != "time":
+    # Header or bare pairs
+    first = lines[position].split()
+    if _is_data_row(first):
+        paired = True
+        names = None
+        width = len(first)
+        body_start = position
+    else:
+        names = first
+        header_line = position + 1
+        if names[0].lower() != "time":
+            raise WaveformError(f"{path}:{header_line}: header must begin with 'time'")
+        paired = _pair_names(names)
+        vector_names = names[1::2] if paired else names[1:]
+        if len(set(name.lower() for name in vector_names)) != len(vector_names):
+            raise WaveformError(f"{path}:{header_line}: repeated vector names")
+        if not paired and any(name.lower() == "time" for name in vector_names):
+            raise WaveformError(f"{path}:{header_line}: 'time' appears inside the header")
+        width = len(names)
+        body_start = position + 1
+    if paired and width % 2:
         raise WaveformError(
-            f"{path}:{header_line}: header must begin with 'time' (write the file with wr_vecnames set)")
-    if len(set(name.lower() for name in names)) != len(names):
-        raise WaveformError(
-            f"{path}:{header_line}: repeated column names (write the file with wr_singlescale set)")
+            f"{path}:{body_start + 1}: {width} columns, but a file without a single scale "
+            f"holds (time, value) pairs")
 
-    body = lines[position + 1:]
+    body = lines[body_start:]
     while body and not body[-1].strip():
         body.pop()
     if not body:
@@ -109,13 +143,13 @@ def read_waveform(path, signals=None):
 
     rows = []
     for offset, line in enumerate(body):
-        line_number = header_line + 1 + offset
+        line_number = body_start + 1 + offset
         tokens = line.split()
         if not tokens:
             raise WaveformError(f"{path}:{line_number}: blank line inside the data")
-        if len(tokens) != len(names):
+        if len(tokens) != width:
             raise WaveformError(
-                f"{path}:{line_number}: {len(tokens)} values in a row of {len(names)} columns")
+                f"{path}:{line_number}: {len(tokens)} values in a row of {width} columns")
         rows.append([_parse_token(token, path, line_number) for token in tokens])
 
     data = np.array(rows, dtype=float)
@@ -124,10 +158,22 @@ def read_waveform(path, signals=None):
     if np.any(steps <= 0):
         row = int(np.flatnonzero(steps <= 0)[0]) + 1
         raise WaveformError(
-            f"{path}:{header_line + 1 + row}: time {time[row]:.9g} s does not increase "
+            f"{path}:{body_start + 1 + row}: time {time[row]:.9g} s does not increase "
             f"past {time[row - 1]:.9g} s")
 
-    columns = {name: data[:, index] for index, name in enumerate(names[1:], start=1)}
+    # Vectors
+    if paired:
+        for column in range(2, width, 2):
+            if not np.array_equal(data[:, column], time):
+                row = int(np.flatnonzero(data[:, column] != time)[0])
+                raise WaveformError(
+                    f"{path}:{body_start + 1 + row}: vector {column // 2 + 1} has its own "
+                    f"time scale")
+        labels = names[1::2] if names else [f"vector{index}" for index in range(1, width // 2 + 1)]
+        columns = {label: data[:, column] for label, column in zip(labels, range(1, width, 2))}
+    else:
+        columns = {name: data[:, index] for index, name in enumerate(names[1:], start=1)}
+
     for name in signals or []:
         _find_column(columns, name, path)
     return Waveform(path=path, time=time, columns=columns)

@@ -15,14 +15,15 @@ XMt3  i_rect pd vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145
 * the headroom that the PMOS conveyor needs above the NMOS mirror diode.
 XMa   ylo   i_rect vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 2 uA, gain near 50
 XMl   yhi   vbp    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 uA load
-* Low-threshold level shift, below the conveyors' two regular thresholds, so
-* the crossover is class B with a dead band of a few millivolts at the input.
-XMdn  yhi   yhi    ymid vssa sky130_fd_pr__nfet_01v8_lvt w=20.0 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMdp  ymid  ylo    ylo  ymid sky130_fd_pr__pfet_01v8_lvt w=40.0 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Low-threshold level shift, well below the two regular conveyor thresholds,
+* so the crossover is class B. A low-threshold PMOS conveyor ran class AB with
+* 4.5 uA of quiescent current, which alone put vrect above vref.
+XMdn  yhi   yhi    ymid vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ wide, weak inversion, small shift
+XMdp  ylo   ylo    ymid ymid sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ bulk at source, no body effect
 
 * ---------------------------------------------------------------- conveyors
 XMcn  pdio  yhi    i_rect vssa sky130_fd_pr__nfet_01v8   w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ carries the negative half
-XMcp  ndio  ylo    i_rect vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the positive half
+XMcp  ndio  ylo    i_rect vdda sky130_fd_pr__pfet_01v8     w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the positive half
 
 * ---------------------------------------------------------------- output mirrors
 XMp1  pdio  pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

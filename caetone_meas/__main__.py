@@ -1,0 +1,80 @@
+# ============================================================================
+# __main__.py    Command line for tone, step and wake figures
+# ============================================================================
+import argparse
+import math
+import re
+import sys
+
+from .tone import measure_tone, overshoot_pct, wake_time
+from .waveform import MeasurementError, read_waveform
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+TIME = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnum]?)s?")
+
+
+def seconds(text):
+    match = TIME.fullmatch(text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a time (examples: 2e-6, 2u, 2us)")
+    return float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m caetone_meas",
+                                     description="Measure a tone in an ngspice wrdata file.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def add(name, help_text):
+        command = commands.add_parser(name, help=help_text)
+        command.add_argument("file", help="wrdata file")
+        command.add_argument("--column", required=True,
+                             help="vector to measure, by number (1 is the first saved vector) or by name")
+        command.add_argument("--prefix", default="", help="prefix for every figure name (osc gives osc.freq_mhz)")
+        return command
+
+    tone = add("tone", "frequency, amplitude, THD and start time")
+    tone.add_argument("--t0", type=seconds, required=True, help="start reference for start_us")
+    tone.add_argument("--settle", type=seconds, help="settled cycles begin here (default: the last 20 cycles)")
+
+    step = add("step", "worse envelope overshoot of an up and a down step")
+    step.add_argument("--t-up", type=seconds, required=True, help="time of the up step")
+    step.add_argument("--t-down", type=seconds, required=True, help="time of the down step")
+
+    wake = add("wake", "time to reach 95 percent of the final amplitude")
+    wake.add_argument("--t0", type=seconds, required=True, help="wake-up reference")
+    wake.add_argument("--settle", type=seconds, help="settled cycles begin here (default: the last 20 cycles)")
+    return parser
+
+
+def measure(arguments):
+    waveform = read_waveform(arguments.file)
+    time, values = waveform.time, waveform.vector(arguments.column)
+    if arguments.command == "tone":
+        return measure_tone(time, values, arguments.t0, arguments.settle)
+    if arguments.command == "step":
+        return {"overshoot_pct": overshoot_pct(time, values, arguments.t_up, arguments.t_down)}
+    return {"wake_us": wake_time(time, values, arguments.t0, arguments.settle) * 1e6}
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
+    try:
+        figures = measure(arguments)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite ({value})")
+    except MeasurementError as error:
+        print(f"caetone_meas: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print only after every figure is known, so a failure leaves stdout empty
+    prefix = arguments.prefix.rstrip(".")
+    for name, value in figures.items():
+        label = f"{prefix}.{name}" if prefix else name
+        print(f"{label} = {value + 0.0:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,386 @@
+# ============================================================================
+# test_meas.py    Known-answer checks of the tone measurements
+# ============================================================================
+
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from caetone_meas.tone import Tone, measure_tone, overshoot_pct, step_overshoots, wake_time
+from caetone_meas.waveform import MeasurementError, WaveformError, check_signal, read_waveform
+
+spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_cases)
+
+GROWTH_START_US   = make_cases.GROW_TAU * math.log(20) * 1e6
+HARMONIC_PAIR_DBC = make_cases.HARMONIC_DB + 10 * math.log10(2)
+CASE_BUDGET_BYTES = 200_000
+LINE              = re.compile(r"^([a-z_.]+) = (-?\d+\.\d+)$")
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+def run_cli(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "caetone_meas", *map(str, arguments)],
+                          cwd=cwd, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = {}
+    for line in result.stdout.splitlines():
+        match = LINE.match(line)
+        assert match, f"unparsed output line {line!r}"
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def stepped_tone(order, up_overshoot, down_overshoot, peak_time, times, stop, seed):
+    time = make_cases.time_grid(stop, 64, seed)
+    base, steps = make_cases.step_scenario(order, up_overshoot, down_overshoot, times)
+    envelope = make_cases.stepped_envelope(time, base, steps, peak_time)
+    return time, make_cases.tone(time, amplitude=envelope)
+
+
+# ----------------------------------------------------------------------------
+# Frequency and amplitude
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency, amplitude", [(2.0e6, 0.3), (1.93e6, 0.15)])
+def test_sine_frequency_and_amplitude(frequency, amplitude):
+    time = make_cases.time_grid(30e-6, 40, 11, frequency)
+    values = make_cases.tone(time, amplitude=amplitude, frequency=frequency)
+    tone = Tone(time, values)
+    assert tone.frequency == pytest.approx(frequency, rel=1e-5)
+    assert tone.amplitude == pytest.approx(amplitude, rel=1e-3)
+    assert tone.window.size == 21
+
+
+def test_negative_offset_and_inverted_sine():
+    time = make_cases.time_grid(30e-6, 40, 12)
+    values = make_cases.tone(time, amplitude=-0.3, offset=-0.5)
+    tone = Tone(time, values)
+    assert tone.frequency == pytest.approx(2.0e6, rel=1e-5)
+    assert tone.amplitude == pytest.approx(0.3, rel=1e-3)
+    assert tone.level == pytest.approx(-0.5, abs=1e-4)
+
+
+def test_settle_window_excludes_start():
+    time = make_cases.time_grid(20e-6, 40, 13)
+    values = make_cases.tone(time, amplitude=np.where(time < 10e-6, 0.1, 0.3))
+    assert Tone(time, values, settle=10.2e-6).amplitude == pytest.approx(0.3, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# THD
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("harmonics, expected", [
+    ([(2, -46.0, 0.7), (3, -46.0, 2.1)], HARMONIC_PAIR_DBC),
+    ([(2, -46.0, 0.7)],                  -46.0),
+    ([(3, -40.0, 1.3)],                  -40.0),
+    ([(9, -50.0, 0.2)],                  -50.0),
+])
+def test_thd_of_known_harmonics(harmonics, expected):
+    time = make_cases.time_grid(15e-6, 64, 21)
+    values = make_cases.tone(time, harmonics=harmonics)
+    assert Tone(time, values).thd_dbc() == pytest.approx(expected, abs=0.5)
+
+
+def test_thd_ignores_tenth_harmonic():
+    time = make_cases.time_grid(15e-6, 64, 22)
+    values = make_cases.tone(time, harmonics=[(10, -30.0, 0.0)])
+    assert Tone(time, values).thd_dbc() < -80
+
+
+def test_thd_floor_of_clean_sine():
+    time = make_cases.time_grid(15e-6, 40, 23)
+    assert Tone(time, make_cases.tone(time)).thd_dbc() < -90
+
+
+# ----------------------------------------------------------------------------
+# Start and wake
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6, 3e-6])
+def test_start_time_of_growing_sine(tau):
+    t0 = 2e-6
+    time = make_cases.time_grid(t0 + 20 * tau + 10e-6, 40, 31)
+    values = make_cases.tone(time, amplitude=make_cases.growth(time, t0, tau))
+    expected = tau * math.log(20)
+    assert Tone(time, values).settle_time(t0) == pytest.approx(expected, abs=0.05e-6)
+    assert wake_time(time, values, t0) == pytest.approx(expected, abs=0.05e-6)
+    assert measure_tone(time, values, t0)["start_us"] == pytest.approx(expected * 1e6, abs=0.05)
+
+
+def test_start_time_ignores_a_dc_jump():
+    t0 = 2e-6
+    time = make_cases.time_grid(40e-6, 40, 32)
+    values = make_cases.tone(time, amplitude=make_cases.growth(time, 5e-6, 2e-6))
+    values = np.where(time < 5e-6, 0.0, values)
+    assert Tone(time, values).settle_time(t0) == pytest.approx(3e-6 + 2e-6 * math.log(20), abs=0.05e-6)
+
+
+# ----------------------------------------------------------------------------
+# Envelope steps
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order, up, down", [
+    ("up_first",   0.12, 0.07),
+    ("up_first",   0.07, 0.12),
+    ("down_first", 0.12, 0.07),
+    ("down_first", 0.07, 0.12),
+])
+def test_overshoot_in_both_orders(order, up, down):
+    times = (10e-6, 50e-6)
+    time, values = stepped_tone(order, up, down, 8e-6, times, 90e-6, 41)
+    t_up, t_down = times if order == "up_first" else times[::-1]
+    result = step_overshoots(time, values, t_up, t_down)
+    assert result["up"] == pytest.approx(100 * up, abs=0.3)
+    assert result["down"] == pytest.approx(100 * down, abs=0.3)
+    assert overshoot_pct(time, values, t_up, t_down) == pytest.approx(12.0, abs=0.3)
+
+
+def test_no_overshoot_reads_zero():
+    time = make_cases.time_grid(60e-6, 64, 42)
+    envelope = (0.3 + 0.03 * make_cases.exponential_step(time - 10e-6, 2e-6)
+                - 0.03 * make_cases.exponential_step(time - 35e-6, 2e-6))
+    values = make_cases.tone(time, amplitude=envelope)
+    result = step_overshoots(time, values, 10e-6, 35e-6)
+    assert all(0.0 <= value < 0.05 for value in result.values())
+
+
+def test_swapped_steps_raise():
+    times = (10e-6, 50e-6)
+    time, values = stepped_tone("up_first", 0.12, 0.07, 8e-6, times, 90e-6, 43)
+    with pytest.raises(MeasurementError, match="does not step"):
+        step_overshoots(time, values, times[1], times[0])
+
+
+def test_step_outside_record_raises():
+    times = (10e-6, 50e-6)
+    time, values = stepped_tone("up_first", 0.12, 0.07, 8e-6, times, 90e-6, 44)
+    with pytest.raises(MeasurementError):
+        step_overshoots(time, values, 10e-6, 95e-6)
+
+
+# ----------------------------------------------------------------------------
+# Signals that cannot be measured
+# ----------------------------------------------------------------------------
+
+def test_flat_signal_has_no_oscillation():
+    time = make_cases.time_grid(10e-6, 20, 51)
+    with pytest.raises(MeasurementError, match="no oscillation"):
+        Tone(time, np.full_like(time, 0.75))
+
+
+def test_short_record_has_too_few_cycles():
+    time = make_cases.time_grid(3e-6, 20, 52)
+    with pytest.raises(MeasurementError, match="too few cycles"):
+        Tone(time, make_cases.tone(time))
+
+
+def test_settle_past_the_end_has_too_few_cycles():
+    time = make_cases.time_grid(20e-6, 20, 53)
+    with pytest.raises(MeasurementError, match="too few cycles"):
+        Tone(time, make_cases.tone(time), settle=18e-6)
+
+
+def test_nan_in_signal_raises():
+    time = make_cases.time_grid(10e-6, 20, 54)
+    values = make_cases.tone(time)
+    values[100] = np.nan
+    with pytest.raises(WaveformError, match="NaN"):
+        check_signal(time, values)
+    with pytest.raises(WaveformError):
+        Tone(time, values)
+
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+def test_reader_layouts():
+    bare = read_waveform(CASES / "tone.txt")
+    assert bare.names == ["vector1"]
+    named = read_waveform(CASES / "harmonics.txt")
+    assert named.names == ["v(tone)"]
+    assert np.array_equal(named.vector(1), named["V(TONE)"])
+    single = read_waveform(CASES / "step.txt")
+    assert single.names == ["v(up_first)", "v(down_first)"]
+    assert np.array_equal(single.vector("2"), single["v(down_first)"])
+    with pytest.raises(WaveformError, match="no vector 3"):
+        single.vector(3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",                                            "empty"),
+    ("# only a comment\n",                          "only comments"),
+    (" 0.0  0.75  0.0\n 1e-9  0.76  1e-9\n",       "pairs"),
+    (" 0.0  0.75  0.0  0.5\n 1e-9  0.76  2e-9  0.5\n", "own time scale"),
+    (" 0.0  0.75\n 0.0  0.76\n",                   "does not increase"),
+    (" time  v(a)  v(a)\n 0.0  0.75  0.75\n",      "repeated"),
+    (" volts  v(a)\n 0.0  0.75\n",                 "must begin with 'time'"),
+    (" 0.0  0.75\n 1e-9  -nan\n",                  "not finite"),
+    (" 0.0  0.75\n 1e-9  0.7.5\n",                 "not a number"),
+    (" 0.0  0.75\n 1e-9\n",                        "1 values in a row of 2"),
+])
+def test_reader_rejects(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        read_waveform(path)
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        read_waveform(tmp_path / "absent.txt")
+
+
+# ----------------------------------------------------------------------------
+# Committed cases
+# ----------------------------------------------------------------------------
+
+def same_line(committed, fresh):
+    if committed == fresh:
+        return True
+    left, right = committed.split(), fresh.split()
+    try:
+        return len(left) == len(right) and np.allclose([float(x) for x in left],
+                                                       [float(x) for x in right], rtol=1e-7, atol=0)
+    except ValueError:
+        return False
+
+
+def test_cases_match_their_generator():
+    for name, text in make_cases.cases().items():
+        path = CASES / name
+        assert path.is_file(), f"{name} is missing, run tests/cases/make_cases.py"
+        committed = path.read_text().splitlines()
+        fresh = text.splitlines()
+        assert committed[0] == make_cases.PROVENANCE
+        assert len(committed) == len(fresh), name
+        mismatched = [number for number, pair in enumerate(zip(committed, fresh), 1)
+                      if not same_line(*pair)]
+        assert not mismatched, f"{name}: lines {mismatched[:5]} differ from the generator"
+
+
+def test_cases_stay_small():
+    total = sum((CASES / name).stat().st_size for name in make_cases.cases())
+    assert total < CASE_BUDGET_BYTES
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("command", [[], ["tone"], ["step"], ["wake"]])
+def test_cli_help(command):
+    result = run_cli(*command, "--help")
+    assert result.returncode == 0, result.stderr
+    assert "usage" in result.stdout
+
+
+def test_cli_tone():
+    values = figures(run_cli("tone", CASES / "tone.txt", "--column", 1, "--t0", "2u"))
+    assert list(values) == ["freq_mhz", "amp_mv", "thd_dbc", "start_us"]
+    assert values["freq_mhz"] == pytest.approx(2.0, abs=1e-3)
+    assert values["amp_mv"] == pytest.approx(300.0, abs=0.5)
+    assert values["thd_dbc"] < -80
+    assert values["start_us"] == pytest.approx(GROWTH_START_US, abs=0.05)
+
+
+def test_cli_tone_harmonics_and_prefix():
+    values = figures(run_cli("tone", CASES / "harmonics.txt", "--column", "v(tone)",
+                             "--t0", 0, "--settle", "1e-6", "--prefix", "osc"))
+    assert list(values) == ["osc.freq_mhz", "osc.amp_mv", "osc.thd_dbc", "osc.start_us"]
+    assert values["osc.thd_dbc"] == pytest.approx(HARMONIC_PAIR_DBC, abs=0.5)
+
+
+def test_cli_wake():
+    values = figures(run_cli("wake", CASES / "tone.txt", "--column", 1, "--t0", "2e-6"))
+    assert values == {"wake_us": pytest.approx(GROWTH_START_US, abs=0.05)}
+
+
+# The file steps ring twice as fast as the in-memory ones on a coarse grid, and
+# the per-cycle envelope reads up to about 0.6 points low near such a peak.
+@pytest.mark.parametrize("column, t_up, t_down", [(1, "10u", "40u"), (2, "40u", "10u")])
+def test_cli_step(column, t_up, t_down):
+    values = figures(run_cli("step", CASES / "step.txt", "--column", column,
+                             "--t-up", t_up, "--t-down", t_down))
+    assert values == {"overshoot_pct": pytest.approx(12.0, abs=0.8)}
+
+
+def test_cli_step_swapped_fails():
+    result = run_cli("step", CASES / "step.txt", "--column", 1, "--t-up", "40u", "--t-down", "10u")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "does not step" in result.stderr
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt",  "no such file"),
+    ("empty.txt",   "only comments"),
+    ("garbled.txt", "not a number"),
+    ("nan.txt",     "not finite"),
+    ("flat.txt",    "no oscillation"),
+    ("short.txt",   "too few cycles"),
+])
+@pytest.mark.parametrize("command", [["tone", "--t0", "0"], ["wake", "--t0", "0"],
+                                     ["step", "--t-up", "1u", "--t-down", "2u"]])
+def test_cli_errors(name, message, command):
+    result = run_cli(command[0], CASES / name, "--column", 1, *command[1:])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_cli_zero_byte_file(tmp_path):
+    path = tmp_path / "zero.txt"
+    path.write_text("")
+    result = run_cli("tone", path, "--column", 1, "--t0", 0)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "empty" in result.stderr
+
+
+def test_cli_bad_column():
+    result = run_cli("tone", CASES / "tone.txt", "--column", 2, "--t0", 0)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no vector 2" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# THD floor on ngspice output
+# ----------------------------------------------------------------------------
+
+def test_ngspice_sine_thd_floor(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(CASES / "sine_ngspice.sp", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "sine_ngspice.sp"], cwd=tmp_path,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
+    assert (tmp_path / "sine_ngspice.txt").is_file(), log
+
+    values = figures(run_cli("tone", tmp_path / "sine_ngspice.txt", "--column", 1, "--t0", 0))
+    assert values["thd_dbc"] < -65
+    assert values["freq_mhz"] == pytest.approx(2.0, abs=1e-3)
+    assert values["amp_mv"] == pytest.approx(300.0 * 50 / 51, abs=0.5)
