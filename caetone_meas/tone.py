@@ -150,21 +150,34 @@ class Tone:
         return 10 * math.log10(harmonics / fundamental)
 
     def settle_time(self, t0, fraction=START_FRACTION):
+        """Time from t0 until the envelope enters the band of +-(1 - fraction)
+        around the final amplitude for the last time and stays in it.
+
+        An early burst of ringing that passes through the band (a DC step
+        that rings near the tone frequency, or an overshoot) does not count:
+        only the last entry does."""
         envelope = self.envelope()
-        target = fraction * self.amplitude
+        final = self.amplitude
+        low, high = fraction * final, (2 - fraction) * final
         after = np.flatnonzero(envelope.middle >= t0)
-        reached = [index for index in after
-                   if envelope.regular[index] and envelope.amplitude[index] >= target]
-        if not reached:
+        if after.size == 0:
+            raise MeasurementError(f"no cycle after {t0:.6g} s")
+        amplitude = envelope.amplitude[after]
+        inside = envelope.regular[after] & (amplitude >= low) & (amplitude <= high)
+        if not inside[-1]:
             raise MeasurementError(
-                f"envelope never reaches {100 * fraction:.0f} % of the final amplitude after {t0:.6g} s")
-        index = reached[0]
+                f"envelope is not within {100 * (1 - fraction):.0f} % of the final amplitude at the end")
+        outside = np.flatnonzero(~inside)
+        if outside.size == 0:
+            return float(envelope.middle[after[0]] - t0)
+        index = after[outside[-1] + 1]
         when = envelope.middle[index]
 
-        # Interpolate from the cycle before when it is also a regular cycle after t0
+        # Interpolate from the cycle before when it is a regular cycle after t0
         previous = index - 1
-        if previous >= 0 and envelope.middle[previous] >= t0 and envelope.regular[previous]:
+        if envelope.middle[previous] >= t0 and envelope.regular[previous]:
             below = envelope.amplitude[previous]
+            target = low if below < low else high
             share = (target - below) / (envelope.amplitude[index] - below)
             when = envelope.middle[previous] + share * (when - envelope.middle[previous])
         return float(when - t0)

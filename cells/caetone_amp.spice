@@ -1,5 +1,5 @@
 * ============================================================================
-* caetone_amp.spice    Maintaining current amplifier, gain 3.24 (0.8 + 0.2 alpha)
+* caetone_amp.spice    Maintaining current amplifier, gain 3.52 (0.8 + 0.2 alpha)
 * ============================================================================
 .subckt caetone_amp in out steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda vssa
 
@@ -21,28 +21,33 @@ XCc   vg_reg vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $
 
 * ---------------------------------------------------------------- mirror 1
 XMd1  n1     n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 40 uA diode
-XMm1  mid    n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ main 0.8
+XMm1  m1c    n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ main 0.8
+* Cascode on the main output: without it the swing of mid on the drain gave
+* -45 dBc of second harmonic. Its gate shares vbpc, which puts m1c near the
+* diode's own drain voltage.
+XMk1  mid    vbpc m1c  vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same density as the main device, saturated with 0.5 V
 XMs1  steer  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ steer 0.2
 XMr1  i_rect n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ rectifier copy 0.25
 XMc1  i_cmp  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ comparator copy 0.25
 
 * ---------------------------------------------------------------- DC cancellation
-XMr2  i_rect vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ 10 uA, one PMOS unit
+XMr2  i_rect vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16.8 l=2 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ 10 uA, one unit widened 5 %: centred in simulation against the copy's higher drain voltage
 XMc2  i_cmp  vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMsd  steer_dc vbn vssa vssa sky130_fd_pr__nfet_01v8    w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98    $ 8 uA replica tail, 0.2 of the input bias
 
 * ---------------------------------------------------------------- mirror 2
-* Wide-swing cascode. Both main devices sit at the same 0.2 V, which leaves
-* the tone 0.3 V of headroom at 1.62 V.
+* Wide-swing cascode. Both main devices sit at the same 0.4 V, which leaves
+* the cascode 0.2 V above a 1.0 V tone crest at 1.62 V.
 XMd2  a1     mid  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 40 uA input
-XMdc  mid    vbpc a1   vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ input cascode, both sides at 0.2 V
-XMo2  casc   mid  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=51.84 l=0.5 nf=1 ad=15.03 as=15.03 pd=104.3 ps=104.3 $ gain 3.24
-XMoc  out    vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=1 ad=15.08 as=15.08 pd=104.6 ps=104.6  $ output cascode
-XMsk  out    vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=26 l=2 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58     $ 70 uA DC sink, tone DC near 0.75 V
+XMdc  mid    vbpc a1   vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ input cascode, both sides at 0.4 V
+XMo2  casc   mid  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=0.5 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ gain 3.52: the plan's 3.24 left K at 2.85 at vpre once mirror 1 was cascoded
+XMoc  out    vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=0.35 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ output cascode, input cascode's density
+XMsk  out    vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=26 l=2 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58     $ 65 uA DC sink: 141 uA less 65 uA in 10 kOhm sets the tone DC near 0.75 V
 
 * ---------------------------------------------------------------- estimated wire loads
 Cw1 in    vssa 30f
 Cw2 n1    vssa 20f
+Cw6 m1c   vssa 10f
 Cw3 mid   vssa 20f
 Cw5 a1    vdda 10f
 Cw4 out   vssa 30f

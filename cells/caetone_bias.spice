@@ -22,10 +22,12 @@ XMpd  vbp   vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=
 XMpt  vbp   pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- mirror 2 cascode bias
-* Diode at the cascode density below a 20 kOhm drop, so the main devices of
-* mirror 2 keep 0.2 V across them.
+* Diode at the cascode density below a 40 kOhm drop, so the main devices of
+* mirror 2 keep 0.4 V across them. At 0.2 V the tone's swing on the cascode
+* source pushed the output device to the edge of saturation (-31 dBc of
+* second harmonic open loop, -42 dBc at 0.4 V).
 XMn2  vbpc  vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRpc  vdda  pcs  vssa sky130_fd_pr__res_high_po w=1 l=59.24                 $ 20 kOhm, two R1 units in length
+XRpc  vdda  pcs  vssa sky130_fd_pr__res_high_po w=1 l=118.48                $ 40 kOhm, four R1 units in length
 XMpc  vbpc  vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMct  vbpc  pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

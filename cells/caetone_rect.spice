@@ -34,7 +34,9 @@ XMp3  qdio  qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as
 XMp4  vrect qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- R_out and filter
-* 27 units of R1 in series, so the set point is a resistor ratio.
+* 23 units of R1 in series, so the set point is a resistor ratio. The plan's
+* 27 units gave 255 mV at typical: the OTA reads near the peak of the 4 MHz
+* ripple (see the design notes), and 23 units centre the amplitude on 300 mV.
 XRo1  vrect  ro1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo2  ro1    ro2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo3  ro2    ro3    vssa sky130_fd_pr__res_high_po w=1 l=29.62
@@ -57,11 +59,7 @@ XRo19 ro18   ro19   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo20 ro19   ro20   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo21 ro20   ro21   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo22 ro21   ro22   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XRo23 ro22   ro23   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XRo24 ro23   ro24   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XRo25 ro24   ro25   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XRo26 ro25   ro26   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XRo27 ro26   vssa   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo23 ro22   vssa   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XCf   vrect vssa   sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8                  $ 0.39 pF, pole near 1.5 MHz
 
 * ---------------------------------------------------------------- estimated wire loads

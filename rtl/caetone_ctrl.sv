@@ -3,7 +3,7 @@
 // ============================================================================
 
 module caetone_ctrl #(
-    parameter int DEFAULT_CODE = 10
+    parameter int DEFAULT_CODE = 12
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -136,6 +136,29 @@ def test_start_time_ignores_a_dc_jump():
     assert Tone(time, values).settle_time(t0) == pytest.approx(3e-6 + 2e-6 * math.log(20), abs=0.05e-6)
 
 
+def test_start_time_skips_an_early_burst_near_the_final_amplitude():
+    # A burst at the final amplitude from 1 to 3 us, silence, then growth
+    # from 6 us: only the last entry into the band counts.
+    t0 = 0.5e-6
+    time = make_cases.time_grid(40e-6, 40, 33)
+    amplitude = np.where((time > 1e-6) & (time < 3e-6), 0.3, make_cases.growth(time, 6e-6, 1e-6))
+    values = make_cases.tone(time, amplitude=amplitude)
+    expected = 6e-6 + 1e-6 * math.log(20) - t0
+    assert Tone(time, values).settle_time(t0) == pytest.approx(expected, abs=0.05e-6)
+
+
+def test_start_time_waits_for_an_overshoot_to_decay():
+    # The envelope jumps to 1.5 times its final value at 5 us and decays
+    # with 2 us: it enters the 5 % band when 0.5 exp(-t/2us) = 0.05.
+    t0 = 2e-6
+    time = make_cases.time_grid(40e-6, 40, 34)
+    decay = 1 + 0.5 * np.exp(-np.clip(time - 5e-6, 0, None) / 2e-6)
+    amplitude = np.where(time < 5e-6, 0.0, 0.3 * decay)
+    values = make_cases.tone(time, amplitude=amplitude)
+    expected = 5e-6 + 2e-6 * math.log(10) - t0
+    assert Tone(time, values).settle_time(t0) == pytest.approx(expected, abs=0.1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Envelope steps
 # ----------------------------------------------------------------------------

@@ -1,0 +1,55 @@
+Caetone loop_ac: the positive-feedback loop opened at the amplifier input
+* ============================================================================
+* loop_ac.sp    Loop gain of amplifier and network, opened at the input
+* ============================================================================
+* The leaves are wired as in the core, except that the series branch of the
+* network returns into an AC ground (node x, held by 1 F) instead of the
+* amplifier input. A 1 H choke carries the DC from x to the input, so the
+* operating point is the closed loop's. A unit AC current enters the
+* amplifier input, and the current that the network returns through Vret is
+* the loop gain T. The divider gate sits at vpre, the gain that go releases.
+* The bench prints the tone's crossing and the gain margin at every other
+* frequency where the loop phase returns to zero (positive feedback).
+.include $ROOT/benches/caetone_feed.inc
+
+Vdda   vdda 0 {vdd}
+Vddb   vddb 0 {vdd}
+Xfeed  ibias vref vddb caetone_feed
+
+Xbias  ibias pd_n vbp vbn vbpc vb_div vpre vdda 0 caetone_bias
+Xamp   in tone steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda 0 caetone_amp
+Xdiv   steer steer_dc mid vpre vb_div vdda 0 caetone_div
+Xwien  tone inw lo lo hi hi lo 0 vdda 0 caetone_wien
+Xrect  i_rect vrect vbp vbn pd_n vdda 0 caetone_rect
+Xcmp   i_cmp osc vbp vbn pd_n vdda 0 caetone_cmp
+* core wire loads, as in caetone_core
+Cw1 tone  0 100f
+Cw2 in    0 50f
+Cw3 mid   0 30f
+Cw5 vrect 0 20f
+
+* ---------------------------------------------------------------- loop break
+Vret   inw x 0
+Cx     x 0 1
+Lx     x in 1
+Iinj   0 in DC 0 AC 1
+
+* ---------------------------------------------------------------- enable, default code 01100, load
+Vpd    pd_n 0 {vdd}
+Vlo    lo 0 0
+Vhi    hi 0 {vdd}
+Cload  tone 0 1p
+Rload  tone 0 50k
+
+.control
+ac dec 200 10k 1g
+let t = i(Vret)
+let mag = db(t)
+let ph = 180/pi*cph(t)
+* the tone: the crossing of zero phase nearest to 2 MHz from below
+meas ac f_tone_hz when ph=0 fall=1
+meas ac gain_tone_db find mag at=f_tone_hz
+wrdata loop_ac.txt mag ph
+quit
+.endc
+.end

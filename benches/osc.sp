@@ -1,0 +1,52 @@
+Caetone osc: whole circuit from a supply ramp at the default code
+* ============================================================================
+* osc.sp    Whole circuit from power-up, logic through d_cosim
+* ============================================================================
+* The supply ramps in 1 us. Reset lifts at 1.2 us and en at 1.5 us; the logic
+* then raises pd_n, and go and kick 30 clock cycles later, at the default
+* code. The tone is written to osc.txt for caetone_meas, and the supply
+* current of the analog blocks is averaged over the settled cycles.
+.include $ROOT/cells/caetone_core.spice
+.include $ROOT/benches/caetone_ctrl.inc
+.include $ROOT/benches/caetone_feed.inc
+.include $ROOT/build/cosim/caetone_ctrl_model.inc
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ---------------------------------------------------------------- supplies
+* vdda feeds the analog blocks alone, so its current is their power.
+* vddb feeds the bench's bias source, vddl the logic and its buffers.
+Vdda   vdda 0 PWL(0 0 1u {vdd})
+Vddb   vddb 0 PWL(0 0 1u {vdd})
+Vddl   vddl 0 PWL(0 0 1u {vdd})
+
+* ---------------------------------------------------------------- ibias and vref
+Xfeed  ibias vref vddb caetone_feed
+
+* ---------------------------------------------------------------- logic inputs
+Vclk   clk   0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
+Vrst   rst_n 0 PWL(0 0 1.2u 0 1.201u {vdd})
+Ven    en    0 PWL(0 0 1.5u 0 1.501u {vdd})
+Vload  load  0 0
+Vcin   cin   0 0
+
+Xctrl  clk rst_n en load cin cin cin cin cin osc
++      pd_n go kick c0 c1 c2 c3 c4 fault vddl 0 caetone_ctrl_io vhi={vdd}
+
+* ---------------------------------------------------------------- core and load
+Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
+Cload  tone 0 1p
+Rload  tone 0 50k
+
+* ---------------------------------------------------------------- figures
+.meas tran idda avg i(Vdda) from=30u to=40u
+.meas tran power_mw param='-idda*vdd*1000'
+
+.control
+set wr_vecnames
+set wr_singlescale
+save tone v(xcore.vctl) v(xcore.vrect) i(Vdda) pd_n go
+tran 2n 40u 0 2n
+wrdata osc.txt tone v(xcore.vctl) v(xcore.vrect)
+quit
+.endc
+.end
