@@ -42,11 +42,11 @@ Cload  tone 0 1p
 Rload  tone 0 50k
 
 .control
-ac dec 200 10k 1g
-let t = i(Vret)
-let mag = db(t)
-let ph = 180/pi*cph(t)
-* the tone: the crossing of zero phase nearest to 2 MHz from below
+set wr_singlescale
+set wr_vecnames
+ac dec 200 10k 3g
+let mag = db(i(Vret))
+let ph = 180/pi*cph(i(Vret))
 meas ac f_tone_hz when ph=0 fall=1
 meas ac gain_tone_db find mag at=f_tone_hz
 wrdata loop_ac.txt mag ph

@@ -6,6 +6,7 @@ import math
 import re
 import sys
 
+from .loop import hf_margin_db
 from .tone import measure_tone, overshoot_pct, wake_time
 from .waveform import MeasurementError, read_waveform
 
@@ -44,11 +45,21 @@ def build_parser():
     wake = add("wake", "time to reach 95 percent of the final amplitude")
     wake.add_argument("--t0", type=seconds, required=True, help="wake-up reference")
     wake.add_argument("--settle", type=seconds, help="settled cycles begin here (default: the last 20 cycles)")
+
+    loop = commands.add_parser("loop", help="gain margin of an opened loop away from the tone")
+    loop.add_argument("file", help="wrdata file of an AC sweep")
+    loop.add_argument("--magnitude", required=True, help="vector of the loop gain in dB")
+    loop.add_argument("--phase", required=True, help="vector of the loop phase in degrees")
+    loop.add_argument("--tone", type=float, required=True, help="tone frequency in Hz, to tell its crossing")
+    loop.add_argument("--prefix", default="", help="prefix for every figure name")
     return parser
 
 
 def measure(arguments):
     waveform = read_waveform(arguments.file)
+    if arguments.command == "loop":
+        return {"hf_margin_db": hf_margin_db(waveform.time, waveform.vector(arguments.magnitude),
+                                             waveform.vector(arguments.phase), arguments.tone)}
     time, values = waveform.time, waveform.vector(arguments.column)
     if arguments.command == "tone":
         return measure_tone(time, values, arguments.t0, arguments.settle)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+SCALES = ("time", "frequency")
 NOT_FINITE = {"nan", "+nan", "-nan", "inf", "+inf", "-inf", "infinity", "+infinity", "-infinity"}
 
 
@@ -87,7 +88,8 @@ def _is_data_row(tokens):
 
 
 def _pair_names(names):
-    return len(names) % 2 == 0 and all(name.lower() == "time" for name in names[0::2])
+    scale = names[0].lower()
+    return len(names) % 2 == 0 and all(name.lower() == scale for name in names[0::2])
 
 
 def read_waveform(path, signals=None):
@@ -120,14 +122,14 @@ def read_waveform(path, signals=None):
     else:
         names = first
         header_line = position + 1
-        if names[0].lower() != "time":
-            raise WaveformError(f"{path}:{header_line}: header must begin with 'time'")
+        if names[0].lower() not in SCALES:
+            raise WaveformError(f"{path}:{header_line}: header must begin with 'time' or 'frequency'")
         paired = _pair_names(names)
         vector_names = names[1::2] if paired else names[1:]
         if len(set(name.lower() for name in vector_names)) != len(vector_names):
             raise WaveformError(f"{path}:{header_line}: repeated vector names")
-        if not paired and any(name.lower() == "time" for name in vector_names):
-            raise WaveformError(f"{path}:{header_line}: 'time' appears inside the header")
+        if not paired and any(name.lower() == names[0].lower() for name in vector_names):
+            raise WaveformError(f"{path}:{header_line}: '{names[0]}' appears inside the header")
         width = len(names)
         body_start = position + 1
     if paired and width % 2:

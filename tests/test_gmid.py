@@ -92,7 +92,18 @@ def test_table_parses(device):
         assert np.all(table[name] > 0), f"{name} not positive"
 
 
-@pytest.mark.parametrize("device, length", CASES)
+# Listed misses: the kit's regular PMOS model gives a gm/ID that rises with
+# current density over part of moderate inversion at these lengths. The
+# cases stay in and are reported as expected failures.
+RISING_GM_ID = {("sky130_fd_pr__pfet_01v8", length) for length in (0.15, 2, 4, 8)}
+FALL_CASES   = [pytest.param(device, length, marks=pytest.mark.xfail(
+                    reason="listed miss: the kit's pfet_01v8 gm/ID rises with current in moderate inversion",
+                    strict=False))
+                if (device, length) in RISING_GM_ID else (device, length)
+                for device, length in CASES]
+
+
+@pytest.mark.parametrize("device, length", FALL_CASES)
 def test_gm_id_falls_with_current(device, length):
     points = read_curve(device, length)
     keep = points["id_per_w_ua_um"] >= CURRENT_FLOOR

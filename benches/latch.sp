@@ -1,0 +1,66 @@
+Caetone latch: DC gain of the positive-feedback loop, opened at the network
+* ============================================================================
+* latch.sp    DC loop gain of amplifier and network
+* ============================================================================
+* The leaves are wired as in the core, except that the series branch of the
+* network returns into Vhold instead of the amplifier input. Vhold sits at
+* the input's own operating point, read first, so the break moves no bias.
+* A DC current swept into the amplifier input comes back through Vhold
+* scaled by the DC loop gain.
+.include $ROOT/benches/caetone_feed.inc
+
+Vdda   vdda 0 {vdd}
+Vddb   vddb 0 {vdd}
+Xfeed  ibias vref vddb caetone_feed
+
+Xbias  ibias pd_n vbp vbn vbpc vb_div vpre vdda 0 caetone_bias
+Xamp   in drive steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda 0 caetone_amp
+Xdiv   steer steer_dc mid vpre vb_div vdda 0 caetone_div
+Xwien  tone inw lo lo hi hi lo 0 vdda 0 caetone_wien
+Xrect  i_rect vrect vbp vbn pd_n vdda 0 caetone_rect
+Xcmp   i_cmp osc vbp vbn pd_n vdda 0 caetone_cmp
+* core wire loads, as in caetone_core
+Cw1 tone  0 100f
+Cw2 in    0 50f
+Cw3 mid   0 30f
+Cw5 vrect 0 20f
+
+* ---------------------------------------------------------------- loop break
+* Vout carries the amplifier's whole output current into the tone node.
+Vout   drive tone 0
+Vhold  inw 0 0.5
+Iinj   0 in DC 0
+
+* ---------------------------------------------------------------- enable, default code 01100, load
+Vpd    pd_n 0 {vdd}
+Vlo    lo 0 0
+Vhi    hi 0 {vdd}
+Cload  tone 0 1p
+Rload  tone 0 50k
+
+* ---------------------------------------------------------------- figures
+.control
+op
+let vin_op = v(in)
+alter Vhold dc = vin_op
+print vin_op
+
+dc Iinj -1u 1u 2u
+let step    = 2u
+let forward = abs(i(Vout)[1] - i(Vout)[0])/step
+let delta   = abs(i(Vhold)[1] - i(Vhold)[0])
+let dc_loop_gain = delta/step
+print forward
+
+* The capacitor model carries no leakage, so the returned current may move
+* by nothing at all. A zero is kept only when the injection is seen to
+* drive the network, since a dead amplifier or a wrong break would also
+* give zero.
+if forward < 1
+  echo "Error: the injected current does not reach the network (forward gain below 1)"
+else
+  print dc_loop_gain
+end
+quit
+.endc
+.end
