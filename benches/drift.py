@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 TARGET_MHZ    = 2.0
 CODE_BITS     = 5
+# Every run sets its own temperature, whatever the corner's
 TRIM_TEMP     = 27
 COLD_TEMP     = -20
 HOT_TEMP      = 85

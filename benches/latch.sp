@@ -2,11 +2,6 @@ Caetone latch: DC gain of the positive-feedback loop, opened at the network
 * ============================================================================
 * latch.sp    DC loop gain of amplifier and network
 * ============================================================================
-* The leaves are wired as in the core, except that the series branch of the
-* network returns into Vhold instead of the amplifier input. Vhold sits at
-* the input's own operating point, read first, so the break moves no bias.
-* A DC current swept into the amplifier input comes back through Vhold
-* scaled by the DC loop gain.
 .include $ROOT/benches/caetone_feed.inc
 
 Vdda   vdda 0 {vdd}
@@ -26,7 +21,8 @@ Cw3 mid   0 30f
 Cw5 vrect 0 20f
 
 * ---------------------------------------------------------------- loop break
-* Vout carries the amplifier's whole output current into the tone node.
+* The network returns into Vhold instead of the amplifier input, and Vhold
+* is set to the input's own operating point so that the break moves no bias.
 Vout   drive tone 0
 Vhold  inw 0 0.5
 Iinj   0 in DC 0
@@ -46,17 +42,17 @@ alter Vhold dc = vin_op
 print vin_op
 
 dc Iinj -1u 1u 2u
-let step    = 2u
-let forward = abs(i(Vout)[1] - i(Vout)[0])/step
-let delta   = abs(i(Vhold)[1] - i(Vhold)[0])
+let step         = 2u
+let forward_gain = abs(i(Vout)[1] - i(Vout)[0])/step
+let delta        = abs(i(Vhold)[1] - i(Vhold)[0])
 let dc_loop_gain = delta/step
-print forward
+print forward_gain
 
 * The capacitor model carries no leakage, so the returned current may move
 * by nothing at all. A zero is kept only when the injection is seen to
 * drive the network, since a dead amplifier or a wrong break would also
 * give zero.
-if forward < 1
+if forward_gain < 1
   echo "Error: the injected current does not reach the network (forward gain below 1)"
 else
   print dc_loop_gain

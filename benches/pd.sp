@@ -40,13 +40,12 @@ tran 50n 50u
 
 * ngspice counts a source's current from its positive node through it, so
 * a supply that delivers current reads negative.
-meas tran idda   avg i(Vdda) from=49u to=50u
-meas tran iddb   avg i(Vddb) from=49u to=50u
-meas tran vibias find v(ibias) at=50u
-meas tran vpd_n  find v(pd_n)  at=50u
-let ipd_ua    = -idda*1e6
-let ifeed_ua  = -iddb*1e6
-let vibias_v  = vibias
+meas tran idda     avg i(Vdda) from=49u to=50u
+meas tran iddb     avg i(Vddb) from=49u to=50u
+meas tran vibias_v find v(ibias) at=50u
+meas tran pd_n_v   find v(pd_n)  at=50u
+let ipd_ua   = -idda*1e6
+let ifeed_ua = -iddb*1e6
 
 * Refuse a negative figure. Current that flows back into vdda would come in
 * from a pin, and the row's lone maximum would pass it.
@@ -56,7 +55,6 @@ else
   print ipd_ua
 end
 print ifeed_ua
-print vibias_v
 quit
 .endc
 .end

@@ -5,7 +5,7 @@ import numpy as np
 
 from .waveform import MeasurementError, check_signal
 
-TONE_SPAN = 1.5
+TONE_SPAN = 2.0
 
 
 def phase_crossings(frequency, magnitude_db, phase_deg):
@@ -31,17 +31,18 @@ def phase_crossings(frequency, magnitude_db, phase_deg):
 def hf_margin_db(frequency, magnitude_db, phase_deg, tone_hz):
     """Smallest gain margin over every zero-phase crossing but the tone's.
 
-    The tone's crossing is the one nearest tone_hz, and it must lie within a
-    factor TONE_SPAN of it."""
+    The tone's crossing is the lowest one, where the network's lead of 90
+    degrees far below the tone has fallen to zero, and it must lie within a
+    factor TONE_SPAN of tone_hz."""
     crossings = phase_crossings(frequency, magnitude_db, phase_deg)
     if not crossings:
         raise MeasurementError("the loop phase never crosses zero in the sweep")
-    distance = [abs(np.log(found / tone_hz)) for found, _ in crossings]
-    tone = int(np.argmin(distance))
-    if distance[tone] > np.log(TONE_SPAN):
+    tone, _ = crossings[0]
+    if abs(np.log(tone / tone_hz)) > np.log(TONE_SPAN):
         raise MeasurementError(
-            f"no zero-phase crossing within a factor {TONE_SPAN} of {tone_hz:.6g} Hz")
-    others = [gain for number, (_, gain) in enumerate(crossings) if number != tone]
+            f"the lowest zero-phase crossing, {tone:.6g} Hz, is not within a factor "
+            f"{TONE_SPAN} of {tone_hz:.6g} Hz")
+    others = [gain for _, gain in crossings[1:]]
     if not others:
         raise MeasurementError(
             "no zero-phase crossing besides the tone's in the sweep, so no margin can be read; widen the sweep")

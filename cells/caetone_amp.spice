@@ -6,9 +6,9 @@
 * ---------------------------------------------------------------- power-down
 XMpi  pd   pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMni  pd   pd_n vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMt1  vg_reg pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1  vg_reg pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt2  in   pd   vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt3  mid  pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3  mid  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- regulated common-gate input
 XMb1  in     vbp    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6   $ 40 uA input bias, four PMOS units
@@ -23,9 +23,15 @@ XCc   vg_reg vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $
 XMd1  n1     n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 40 uA diode
 XMm1  m1c    n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ main 0.8
 * Cascode on the main output: without it the swing of mid on the drain gave
-* -45 dBc of second harmonic. Its gate shares vbpc, which puts m1c near the
-* diode's own drain voltage.
-XMk1  mid    vbpc m1c  vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same density as the main device, saturated with 0.5 V
+* -45 dBc of second harmonic. Its gate comes from a replica stack, so m1c
+* sits at the diode's own drain voltage at every corner.
+XMk1  mid    vcn  m1c  vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA/um, as the main device
+
+* ---------------------------------------------------------------- mirror 1 cascode bias
+XMqp  vcn    vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 2.5 uA, a quarter unit
+XMq1  vcn    vcn  qm   vssa sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ cascode density
+XMq2  qm     qm   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ mirror 1 diode density
+XMt4  vcn    pd   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMs1  steer  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ steer 0.2
 XMr1  i_rect n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ rectifier copy 0.25
 XMc1  i_cmp  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ comparator copy 0.25

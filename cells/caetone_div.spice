@@ -5,14 +5,14 @@
 
 * ---------------------------------------------------------------- signal pair
 * Weak inversion, so alpha follows vctl at about 4 per volt of K near 0.63.
-XMa   mid   vctl   steer    vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMb   vdda  vb_div steer    vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMa   mid   vctl   steer    vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMb   vdda  vb_div steer    vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---------------------------------------------------------------- DC replica
 * Gates swapped, so (1 - alpha) of the DC-only tail reaches mid and the DC
 * into mirror 2 does not move with alpha.
-XMc   mid   vb_div steer_dc vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMd   vdda  vctl   steer_dc vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMc   mid   vb_div steer_dc vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMd   vdda  vctl   steer_dc vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---------------------------------------------------------------- estimated wire loads
 Cw1 steer    vssa 10f

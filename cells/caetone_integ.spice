@@ -9,16 +9,33 @@ XMni  pd   pd_n vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145
 XMpg  gon  go   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMng  gon  go   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* ---------------------------------------------------------------- ripple filter
+* The 4 MHz ripple on vrect is too fast for the OTA's source nodes, which the
+* degeneration resistor loads, so the pair rectified it and read near the
+* ripple's crest. A pole at 500 kHz ahead of the gate cuts the ripple eight
+* times.
+XRf1  vrect  rf1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf2  rf1    rf2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf3  rf2    rf3    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf4  rf3    rf4    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf5  rf4    rf5    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf6  rf5    rf6    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf7  rf6    rf7    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf8  rf7    rf8    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf9  rf8    rf9    vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRf10 rf9    vflt   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XCf   vflt   vssa   sky130_fd_pr__cap_mim_m3_1 w=39.85 l=39.85                 $ 3.2 pF with 100 kOhm
+
 * ---------------------------------------------------------------- OTA
 * Split tail with 8.6 MOhm between the sources: gm near 0.2 uS and a linear
 * range of about +-0.5 V, which the 4 MHz ripple on vrect needs.
 XMa   oa    vref   sa   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb   vint  vrect  sb   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb   vint  vflt   sb   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRdg  sa    sb     vssa sky130_fd_pr__res_high_po w=0.35 l=9262            $ 8.6 MOhm
-XMta  sa    vbn    ta   vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, two in series, 1/200 of the NMOS unit
-XMua  ta    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtb  sb    vbn    tb   vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMub  tb    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMta  sa    vbn    ta   vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 250 nA, two in series: 60 nA slewed C_int at 2.4 mV/us, too slow to pull K down at the fast corner
+XMua  ta    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb  sb    vbn    tb   vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMub  tb    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMla  oa    oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -58,16 +75,16 @@ XMe2  be2   gon    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16
 
 * ---------------------------------------------------------------- preset switches
 * Both ends of R_z go to vpre while go is low, so C_int starts charged.
-XNp1  vpb   gon    vint vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPp1  vpb   go     vint vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNp2  vpb   gon    vc   vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPp2  vpb   go     vc   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNp1  vpb   gon    vint vssa sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPp1  vpb   go     vint vdda sky130_fd_pr__pfet_01v8     w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNp2  vpb   gon    vc   vssa sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPp2  vpb   go     vc   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- divider gate
 * Separate hold switch: the divider gate sits low (K near 2.6) while C_int is preset.
 XNg   vint  go     vctl vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPg   vint  gon    vctl vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNh   vctl  gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNh   vctl  gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- clamp
 * One low threshold either side of vpre. At the operating point, some 30 mV
@@ -76,8 +93,11 @@ XMcn  vint  vint   vpre vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as
 XMcp  vint  vint   vpre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- power-down ties
-XMt1  vint  pd     vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMt2  vc    pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt3  oa    pd_n   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt4  bo    pd_n   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long regular-threshold devices on every node of the OTA and the loop
+* filter. A short low-threshold tie on oa leaked 120 nA at the fast corner,
+* half the OTA's tail, and moved its balance point by 0.4 V.
+XMt1  vint  pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2  vc    pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3  oa    pd_n   vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt4  bo    pd_n   vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends caetone_integ
