@@ -19,7 +19,7 @@ Xfeed  ibias vref vddb caetone_feed
 Xbias  ibias pd_n vbp vbn vbpc vb_div vpre vdda 0 caetone_bias
 Xamp   in tone steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda 0 caetone_amp
 Xdiv   steer steer_dc mid vpre vb_div vdda 0 caetone_div
-Xwien  tone inw lo lo hi hi lo 0 vdda 0 caetone_wien
+Xwien  tone inw hi hi lo hi lo 0 vdda 0 caetone_wien
 Xrect  i_rect vrect vbp vbn pd_n vdda 0 caetone_rect
 Xcmp   i_cmp osc vbp vbn pd_n vdda 0 caetone_cmp
 * core wire loads, as in caetone_core
@@ -34,7 +34,7 @@ Cx     x 0 1
 Lx     x in 1
 Iinj   0 in DC 0 AC 1
 
-* ---------------------------------------------------------------- enable, default code 01100, load
+* ---------------------------------------------------------------- enable, default code 01011, load
 Vpd    pd_n 0 {vdd}
 Vlo    lo 0 0
 Vhi    hi 0 {vdd}

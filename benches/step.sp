@@ -8,8 +8,10 @@ Caetone step: envelope response to a 10 % step of vref, up and down
 .include $ROOT/build/cosim/caetone_ctrl_model.inc
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param t_up   = 28u
-.param t_down = 53u
+* ---------------------------------------------------------------- step times
+* The bench's post command repeats t_up and t_down, so change them together.
+.param t_up   = 50u
+.param t_down = 75u
 .param t_edge = 10n
 
 * ---------------------------------------------------------------- supplies
@@ -44,7 +46,7 @@ Rload  tone 0 50k
 set wr_vecnames
 set wr_singlescale
 save tone v(xcore.vctl) v(xcore.vrect) vref
-tran 2n 78u 0 2n
+tran 2n 100u 0 2n
 wrdata step.txt tone v(xcore.vctl) v(xcore.vrect) vref
 quit
 .endc

@@ -17,15 +17,15 @@ Vddl   vddl 0 {vdd}
 Xfeed  ibias vref vddb caetone_feed
 
 * ---------------------------------------------------------------- logic inputs
-* Code 01011 is loaded while en is low, so the core sees 11 and not the
-* reset default of 12 only if the register keeps it through power-down.
+* Load code 01101 (13) while en is low rather than keep the reset default
+* of 11, so that the code printed at the end shows it survived power-down.
 Vclk   clk   0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
 Vrst   rst_n 0 PWL(0 0 0.2u 0 0.201u {vdd})
 Vload  load  0 PWL(0 0 0.5u 0 0.501u {vdd} 0.8u {vdd} 0.801u 0)
 Ven    en    0 PWL(0 0 3u 0 3.001u {vdd})
 Vcin0  cin0  0 {vdd}
-Vcin1  cin1  0 {vdd}
-Vcin2  cin2  0 0
+Vcin1  cin1  0 0
+Vcin2  cin2  0 {vdd}
 Vcin3  cin3  0 {vdd}
 Vcin4  cin4  0 0
 
@@ -39,7 +39,7 @@ Rload  tone 0 50k
 
 * ---------------------------------------------------------------- power-down state
 * Start vctl and both ends of C_int at 0 V, where the power-down ties hold
-* them, which is the far end of the clamp window from vpre.
+* them, the far end of the clamp window from vpre.
 .ic v(xcore.vctl)=0 v(xcore.xinteg.vint)=0 v(xcore.xinteg.vc)=0
 
 * ---------------------------------------------------------------- figures

@@ -13,7 +13,7 @@ XMt3  mid  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=
 * ---------------------------------------------------------------- regulated common-gate input
 XMb1  in     vbp    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6   $ 40 uA input bias, four PMOS units
 XMcg  n1     vg_reg in   vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, low Vsg for headroom at 1.62 V
-XMrg  vg_reg in     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ regulation gain stage, gm near 0.12 mS
+XMrg  vg_reg in     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ regulation gain stage, wide so that in sits high enough for the input device at the slow corner
 XMrs  vg_reg vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 5 uA sink
 * Compensation of the regulation loop. Without it the loop peaks well above
 * the tone, where the network no longer attenuates it.
@@ -45,9 +45,9 @@ XMsd  steer_dc vbn vssa vssa sky130_fd_pr__nfet_01v8    w=3.2 l=2 nf=1 ad=0.928 
 * Wide-swing cascode. Both main devices sit at the same 0.4 V, which leaves
 * the cascode 0.2 V above a 1.0 V tone crest at 1.62 V.
 XMd2  a1     mid  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 40 uA input
-XMdc  mid    vbpc a1   vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ input cascode, both sides at 0.4 V
+XMdc  mid    vbpc a1   vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ input cascode, both sides at 0.4 V
 XMo2  casc   mid  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=0.5 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ gain 3.52: the plan's 3.24 left K at 2.85 at vpre once mirror 1 was cascoded
-XMoc  out    vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=0.35 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ output cascode, input cascode's density
+XMoc  out    vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=1 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ output cascode, input cascode's density. At l=0.35 its low gain let the tone swing the cascode source and gave -43 dBc of second harmonic open loop
 XMsk  out    vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=26 l=2 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58     $ 65 uA DC sink: 141 uA less 65 uA in 10 kOhm sets the tone DC near 0.75 V
 
 * ---------------------------------------------------------------- estimated wire loads

@@ -28,7 +28,7 @@ XMpt  vbp   pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as
 * second harmonic open loop, -42 dBc at 0.4 V).
 XMn2  vbpc  vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRpc  vdda  pcs  vssa sky130_fd_pr__res_high_po w=1 l=118.48                $ 40 kOhm, four R1 units in length
-XMpc  vbpc  vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpc  vbpc  vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMct  vbpc  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- divider gate bias
@@ -40,12 +40,14 @@ XMn3  vb_div vbn vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1
 XMvt  vb_div pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- preset replica
-* Pair scaled from the divider (10 uA tail against 8 uA). 7.84 uA forced into the
-* diode side gives alpha = 0.784, so K = 3.24 (0.8 + 0.2 alpha) = 3.1 at vpre.
+* Pair scaled from the divider (10 uA tail against 8 uA). 6 uA forced into the
+* diode side gives alpha = 0.6. The simulated gain at full alpha runs from
+* 3.33 at the slow corner to 3.53 at the fast one, so alpha = 0.6 puts K
+* between 3.06 and 3.25 at vpre, and the loop moves least to reach 3.
 XMra  vpre  vpre   rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XMrb  vdda  vb_div rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XMrs  rtail vbn    vssa  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrp  vpre  vbp    vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=12.54 l=2 nf=1 ad=3.637 as=3.637 pd=25.66 ps=25.66
+XMrp  vpre  vbp    vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 XMrv  vpre  pd     vssa  vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- estimated wire loads

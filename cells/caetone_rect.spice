@@ -26,17 +26,18 @@ XMcn  pdio  yhi    i_rect vssa sky130_fd_pr__nfet_01v8   w=8 l=0.5 nf=1 ad=2.32 
 XMcp  ndio  ylo    i_rect vdda sky130_fd_pr__pfet_01v8     w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the positive half
 
 * ---------------------------------------------------------------- output mirrors
-XMp1  pdio  pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp2  vrect pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMn1  ndio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2  qdio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp3  qdio  qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp4  vrect qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Long channels: at l=1 the drain-voltage difference between diode and copy
+* read 12 % high at typical and 21 % at the fast corner.
+XMp1  pdio  pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp2  vrect pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn1  ndio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn2  qdio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp3  qdio  qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp4  vrect qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=7.75 l=4 nf=1 ad=2.248 as=2.248 pd=16.08 ps=16.08 $ 3 % narrow: balances the two-mirror half against the one-mirror half at typical
 
 * ---------------------------------------------------------------- R_out and filter
-* 23 units of R1 in series, so the set point is a resistor ratio. The plan's
-* 27 units gave 255 mV at typical: the OTA reads near the peak of the 4 MHz
-* ripple (see the design notes), and 23 units centre the amplitude on 300 mV.
+* 29 units of R1 in series, so the set point is a resistor ratio. The number
+* was centred on 300 mV in the whole circuit at typical.
 XRo1  vrect  ro1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo2  ro1    ro2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo3  ro2    ro3    vssa sky130_fd_pr__res_high_po w=1 l=29.62
@@ -59,7 +60,13 @@ XRo19 ro18   ro19   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo20 ro19   ro20   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo21 ro20   ro21   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRo22 ro21   ro22   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XRo23 ro22   vssa   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo23 ro22   ro23   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo24 ro23   ro24   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo25 ro24   ro25   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo26 ro25   ro26   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo27 ro26   ro27   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo28 ro27   ro28   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRo29 ro28   vssa   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XCf   vrect vssa   sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8                  $ 0.39 pF, pole near 1.5 MHz
 
 * ---------------------------------------------------------------- estimated wire loads

@@ -3,7 +3,7 @@
 // ============================================================================
 
 module caetone_ctrl #(
-    parameter int DEFAULT_CODE = 12
+    parameter int DEFAULT_CODE = 11
 ) (
     input  logic       clk,
     input  logic       rst_n,

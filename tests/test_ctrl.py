@@ -34,7 +34,7 @@ SIGNALS = ["clk", "rst_n", "en", "load", "cin0", "cin1", "cin2", "cin3", "cin4",
            "code4", "fault"]
 
 CLOCK_PERIOD  = 50e-9
-DEFAULT_CODE  = 12
+DEFAULT_CODE  = 11
 WAKE_CYCLES   = 30
 WATCH_CYCLES  = 64
 # Fault follows the last osc edge by the watchdog count plus two to three
