@@ -15,8 +15,9 @@ XMb1  in     vbp    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=1 ad=18.56
 XMcg  n1     vg_reg in   vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, low Vsg for headroom at 1.62 V
 XMrg  vg_reg in     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ regulation gain stage, wide so that in sits high enough for the input device at the slow corner
 XMrs  vg_reg vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 5 uA sink
-* Compensation of the regulation loop. Without it the loop peaks well above
-* the tone, where the network no longer attenuates it.
+* Compensation of the regulation loop. It lowers the input's impedance peak
+* near 100 MHz from 3.4 to 2 kOhm at the fast corner, at the cost of 140 Ohm
+* at the tone against 40 Ohm without it.
 XCc   vg_reg vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $ 0.3 pF
 
 * ---------------------------------------------------------------- mirror 1

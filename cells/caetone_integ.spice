@@ -12,8 +12,9 @@ XMng  gon  go   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145
 * ---------------------------------------------------------------- ripple filter
 * The 4 MHz ripple on vrect is too fast for the OTA's source nodes, which the
 * degeneration resistor loads, so the pair rectified it and read near the
-* ripple's crest. A pole at 500 kHz ahead of the gate cuts the ripple eight
-* times.
+* ripple's crest. A pole at 1 MHz ahead of the gate cuts the ripple four
+* times. At 500 kHz it cost the amplitude loop enough phase to overshoot
+* 35 % after a step.
 XRf1  vrect  rf1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRf2  rf1    rf2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRf3  rf2    rf3    vssa sky130_fd_pr__res_high_po w=1 l=29.62
@@ -24,7 +25,7 @@ XRf7  rf6    rf7    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRf8  rf7    rf8    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRf9  rf8    rf9    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRf10 rf9    vflt   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XCf   vflt   vssa   sky130_fd_pr__cap_mim_m3_1 w=39.85 l=39.85                 $ 3.2 pF with 100 kOhm
+XCf   vflt   vssa   sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13                 $ 1.6 pF with 100 kOhm, 1 MHz
 
 * ---------------------------------------------------------------- OTA
 * Split tail with 8.6 MOhm between the sources: gm near 0.2 uS and a linear
@@ -40,7 +41,7 @@ XMla  oa    oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as
 XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- loop filter
-XCp   vint  vssa   sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5                 $ 0.7 pF ripple capacitor
+XCp   vint  vssa   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                       $ 0.08 pF: the ripple filter does this job now, and 0.7 pF cost phase
 XRz1  vint   rz1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRz2  rz1    rz2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRz3  rz2    rz3    vssa sky130_fd_pr__res_high_po w=1 l=29.62
