@@ -1,12 +1,32 @@
 # ============================================================================
-# Makefile    Caetone: logic model, tone run and tests
+# Makefile    Caetone logic model, tone run and tests
 # ============================================================================
 ROOT    := $(CURDIR)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OSC_RUN := build/signoff/caetone.sim.osc/spec/osc/typical
 
 .PHONY: all test tone
 
 all: cosim
 
 include rtl/build.mk
+
+# ----------------------------------------------------------------------------
+# Whole circuit at typical
+# ----------------------------------------------------------------------------
+
+tone: cosim
+	signoff sim signoff/caetone.toml osc --corner typical --samples 0
+	$(PYTHON) -m caetone_meas.plot $(OSC_RUN)/osc.txt --settle 40e-6 \
+		--title "osc at typical: tt, 1.8 V, 27 C" --out doc/tone.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+# signoff exits 0 on PASS and OPEN, and non-zero on FAIL or ERROR
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done

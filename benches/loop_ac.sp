@@ -2,14 +2,11 @@ Caetone loop_ac: the positive-feedback loop opened at the amplifier input
 * ============================================================================
 * loop_ac.sp    Loop gain of amplifier and network, opened at the input
 * ============================================================================
-* The leaves are wired as in the core, except that the series branch of the
-* network returns into an AC ground (node x, held by 1 F) instead of the
-* amplifier input. A 1 H choke carries the DC from x to the input, so the
-* operating point is the closed loop's. A unit AC current enters the
-* amplifier input, and the current that the network returns through Vret is
-* the loop gain T. The divider gate sits at vpre, the gain that go releases.
-* The bench prints the tone's crossing and the gain margin at every other
-* frequency where the loop phase returns to zero (positive feedback).
+* The network's series branch returns into an AC ground (x, held by 1 F)
+* instead of the amplifier input, and a 1 H choke carries the DC, so the
+* operating point is the closed loop's. The current returned through Vret
+* for a unit current into the input is the loop gain. The divider gate sits
+* at vpre, where go releases it.
 .include $ROOT/benches/caetone_feed.inc
 
 Vdda   vdda 0 {vdd}

@@ -2,10 +2,6 @@ Caetone osc: whole circuit from a supply ramp at the default code
 * ============================================================================
 * osc.sp    Whole circuit from power-up, logic through d_cosim
 * ============================================================================
-* The supply ramps in 1 us. Reset lifts at 1.2 us and en at 1.5 us; the logic
-* then raises pd_n, and go and kick 30 clock cycles later, at the default
-* code. The tone is written to osc.txt for caetone_meas, and the supply
-* current of the analog blocks is averaged over the settled cycles.
 .include $ROOT/cells/caetone_core.spice
 .include $ROOT/benches/caetone_ctrl.inc
 .include $ROOT/benches/caetone_feed.inc
@@ -38,14 +34,15 @@ Cload  tone 0 1p
 Rload  tone 0 50k
 
 * ---------------------------------------------------------------- figures
-.meas tran idda avg i(Vdda) from=30u to=40u
+.meas tran idda    avg i(Vdda) from=40u to=50u
 .meas tran power_mw param='-idda*vdd*1000'
+.meas tran tone_dc_v avg v(tone) from=40u to=50u
 
 .control
 set wr_vecnames
 set wr_singlescale
 save tone v(xcore.vctl) v(xcore.vrect) i(Vdda) pd_n go
-tran 2n 40u 0 2n
+tran 2n 50u 0 2n
 wrdata osc.txt tone v(xcore.vctl) v(xcore.vrect)
 quit
 .endc

@@ -62,7 +62,7 @@ def measure(arguments):
                                              waveform.vector(arguments.phase), arguments.tone)}
     time, values = waveform.time, waveform.vector(arguments.column)
     if arguments.command == "tone":
-        return measure_tone(time, values, arguments.t0, arguments.settle)
+        return measure_tone(time, values, arguments.t0, arguments.settle, partial=True)
     if arguments.command == "step":
         return {"overshoot_pct": overshoot_pct(time, values, arguments.t_up, arguments.t_down)}
     return {"wake_us": wake_time(time, values, arguments.t0, arguments.settle) * 1e6}
@@ -72,12 +72,18 @@ def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
         figures = measure(arguments)
+        unmeasured = figures.pop("unmeasured", None)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is not finite ({value})")
     except MeasurementError as error:
         print(f"caetone_meas: error: {error}", file=sys.stderr)
         return 1
+
+    # A start time that cannot be read is reported and left out, so its row
+    # has no value and fails while the other rows are still judged.
+    if unmeasured:
+        print(f"caetone_meas: not measured: {unmeasured}", file=sys.stderr)
 
     # Print only after every figure is known, so a failure leaves stdout empty
     prefix = arguments.prefix.rstrip(".")

@@ -230,14 +230,23 @@ def overshoot_pct(time, values, t_up, t_down):
 
 
 # ---------------------------------------------------------------- tone figures
-def measure_tone(time, values, t0, settle=None):
+def measure_tone(time, values, t0, settle=None, partial=False):
+    """Tone figures. With partial, a start time that cannot be read is left
+    out and its reason returned under "unmeasured", so that the other
+    figures still reach the rows that judge them."""
     tone = Tone(time, values, settle)
-    return {
+    figures = {
         "freq_mhz": tone.frequency / 1e6,
         "amp_mv":   tone.amplitude * 1e3,
         "thd_dbc":  tone.thd_dbc(),
-        "start_us": tone.settle_time(t0) * 1e6,
     }
+    try:
+        figures["start_us"] = tone.settle_time(t0) * 1e6
+    except MeasurementError as error:
+        if not partial:
+            raise
+        figures["unmeasured"] = f"start_us: {error}"
+    return figures
 
 
 def wake_time(time, values, t0, settle=None):

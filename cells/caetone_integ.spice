@@ -30,15 +30,15 @@ XCf   vflt   vssa   sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13                 $
 * ---------------------------------------------------------------- OTA
 * Split tail with 8.6 MOhm between the sources: gm near 0.2 uS and a linear
 * range of about +-0.5 V, which the 4 MHz ripple on vrect needs.
-XMa   oa    vref   sa   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb   vint  vflt   sb   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa   oa    vref   sa   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMb   vint  vflt   sb   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRdg  sa    sb     vssa sky130_fd_pr__res_high_po w=0.35 l=9262            $ 8.6 MOhm
 XMta  sa    vbn    ta   vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 250 nA, two in series: 60 nA slewed C_int at 2.4 mV/us, too slow to pull K down at the fast corner
 XMua  ta    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtb  sb    vbn    tb   vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMub  tb    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMla  oa    oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMla  oa    oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large: a current mismatch here reads as offset through the low gm
+XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- loop filter
 XCp   vint  vssa   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                       $ 0.08 pF: the ripple filter does this job now, and 0.7 pF cost phase

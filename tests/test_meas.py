@@ -373,6 +373,23 @@ def test_cli_errors(name, message, command):
     assert message in result.stderr
 
 
+def test_cli_tone_that_never_settles_leaves_out_start(tmp_path):
+    # The envelope still grows at the end, so no start time exists. The
+    # other figures are printed, start_us is not, and stderr says why.
+    time = make_cases.time_grid(20e-6, 40, 35)
+    values = make_cases.tone(time, amplitude=0.3 * np.exp((time - 20e-6) / 4e-6))
+    path = tmp_path / "growing.txt"
+    path.write_text(make_cases.single_scale_text(time, [values], ["tone"]))
+    result = run_cli("tone", path, "--column", "tone", "--t0", 0, "--settle", "15u")
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split("=")
+        values[name.strip()] = float(value)
+    assert sorted(values) == ["amp_mv", "freq_mhz", "thd_dbc"]
+    assert "not measured: start_us" in result.stderr
+
+
 def test_cli_zero_byte_file(tmp_path):
     path = tmp_path / "zero.txt"
     path.write_text("")
