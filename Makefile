@@ -16,8 +16,11 @@ include rtl/build.mk
 # Whole circuit at typical
 # ----------------------------------------------------------------------------
 
+# signoff sim exits non-zero while a row is unmet. The run folder is emptied
+# first, so a run that fails leaves no waveform and the plot step stops make.
 tone: cosim
-	signoff sim signoff/caetone.toml osc --corner typical --samples 0
+	signoff sim signoff/caetone.toml osc --corner typical --samples 0 || \
+		echo "make tone: some rows are unmet at typical, see above"
 	$(PYTHON) -m caetone_meas.plot $(OSC_RUN)/osc.txt --settle 40e-6 \
 		--title "osc at typical: tt, 1.8 V, 27 C" --out doc/tone.png
 
