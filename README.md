@@ -89,6 +89,10 @@ The make targets are listed below.
 | `make tone` | runs the whole circuit at typical, prints its figures and writes `doc/tone.png` |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/` |
 
+`python3 sizing/gmid.py sizes` prints the width of each leaf's main device
+from the gm/ID tables in `sizing/tables`, which `python3 sizing/gmid.py tables`
+regenerates from ngspice sweeps of the kit's devices.
+
 `.ci/run` installs what the project uses, runs `make test` with an empty
 HOME, prints `signoff/pending` and its own run time.
 
