@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/caetone.sim.osc/spec/osc/typical
 
-.PHONY: all test tone
+.PHONY: all test tone wake-edge
 
 all: cosim
 
@@ -33,3 +33,14 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Recorded runs, outside CI
+# ----------------------------------------------------------------------------
+
+# Wake with the core's bias edge moved 0.5 us either way against go
+wake-edge: cosim
+	for corner in typical slow fast; do \
+		signoff sim benches/recorded/wake_edge.toml wake_edge --corner $$corner \
+			--at shift=-0.5u,0,0.5u || true; \
+	done

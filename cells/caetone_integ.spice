@@ -65,12 +65,13 @@ XRz20 rz19   vc     vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XCi   vc    vssa   sky130_fd_pr__cap_mim_m3_1 w=111.7 l=111.7               $ 25 pF, zero near 32 kHz with 200 kOhm
 
 * ---------------------------------------------------------------- preset buffer
-* Enabled only during the hold. 20 uA slews 25 pF to vpre within the 1.5 us.
+* Enabled only during the hold. 40 uA slews 25 pF to vpre in 0.7 us. At 20 uA
+* it took 1.4 us of the 1.5 us hold, and a bias edge 0.5 us late lost the kick.
 XMba  bo    vpre   bt   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbb  vpb   vpb    bt   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbl  bo    bo     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbm  vpb   bo     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMbt  bt    vbn    be1  vssa sky130_fd_pr__nfet_01v8     w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ 20 uA
+XMbt  bt    vbn    be1  vssa sky130_fd_pr__nfet_01v8     w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 40 uA
 XMe1  be1   pd_n   be2  vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMe2  be2   gon    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -180,6 +180,23 @@ The DC step of the network rings near the tone frequency while the loop is
 held, and the first start measure took that ringing as the tone (2.1 us).
 start_us and wake_us now take the last entry into the 5 % band.
 
+3.15 OTA offset under mismatch
+------------------------------
+
+The OTA's load mirror was a pair of 1 x 2 um devices. Because the
+degenerated pair has only 0.16 uS, their current mismatch read as tens of
+millivolts of offset, and the amplitude spread over 8 mismatch samples of
+osc was 231 to 334 mV. The load mirror is now 4 x 8 um and the input pair
+8 x 4 um, which gives 281 to 325 mV.
+
+3.16 Preset buffer too slow for a late bias edge
+------------------------------------------------
+
+At 20 uA the preset buffer took 1.4 us of the 1.5 us hold to charge C_int to
+vpre. With the bias edge 0.5 us late (make wake-edge at typical), vctl was
+released at 0.9 V instead of 1.12 V, the kick was lost and the tone needed
+30 us to regrow. The buffer now carries 40 uA.
+
 4 Open design work
 ==================
 
@@ -196,5 +213,8 @@ The items below are known and not yet fixed. Each unmet row stands in
   unequal drain voltage of the rectifier copy in the two halves. The rest is
   the amplifier's own, amplified about 2.2 times by the loop at twice the
   tone.
-* The amplitude loop pulls K from the preset slowly at the slow corner, so
-  wake misses 20 us there.
+* The network's DC step when pd_n rises still rings when go releases the
+  loop, because K cannot fall below 0.8 of its top during the hold. The
+  phase of that ringing against the kick sets the start, so wake runs from
+  6.5 to 25 us over the recorded runs. Damping the network during the hold
+  is the next step.
