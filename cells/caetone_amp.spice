@@ -23,6 +23,9 @@ XCc   vg_reg vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12                         $
 * ---------------------------------------------------------------- mirror 1
 XMd1  n1     n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 40 uA diode
 XMm1  m1c    n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ main 0.8
+XMs1  steer  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ steer 0.2
+XMr1  i_rect n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ rectifier copy 0.25
+XMc1  i_cmp  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ comparator copy 0.25
 * Cascode on the main output: without it the swing of mid on the drain gave
 * -45 dBc of second harmonic. Its gate comes from a replica stack, so m1c
 * sits at the diode's own drain voltage at every corner.
@@ -33,9 +36,6 @@ XMqp  vcn    vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=
 XMq1  vcn    vcn  qm   vssa sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ cascode density
 XMq2  qm     qm   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ mirror 1 diode density
 XMt4  vcn    pd   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs1  steer  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ steer 0.2
-XMr1  i_rect n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ rectifier copy 0.25
-XMc1  i_cmp  n1   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ comparator copy 0.25
 
 * ---------------------------------------------------------------- DC cancellation
 XMr2  i_rect vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16.8 l=2 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ 10 uA, one unit widened 5 %: centred in simulation against the copy's higher drain voltage
@@ -48,8 +48,8 @@ XMsd  steer_dc vbn vssa vssa sky130_fd_pr__nfet_01v8    w=3.2 l=2 nf=1 ad=0.928 
 XMd2  a1     mid  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 40 uA input
 XMdc  mid    vbpc a1   vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ input cascode, both sides at 0.4 V
 XMo2  casc   mid  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=0.5 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ gain 3.52: the plan's 3.24 left K at 2.85 at vpre once mirror 1 was cascoded
-XMoc  out    vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=1 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ output cascode, input cascode's density. At l=0.35 its low gain let the tone swing the cascode source and gave -43 dBc of second harmonic open loop
-XMsk  out    vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=26 l=2 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58     $ 65 uA DC sink: 141 uA less 65 uA in 10 kOhm sets the tone DC near 0.75 V
+XMoc  out    vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=56.4 l=1 nf=1 ad=16.36 as=16.36 pd=113.4 ps=113.4 $ input cascode's density. At l=0.35 the tone swung its source and gave -43 dBc of second harmonic
+XMsk  out    vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=26 l=2 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58     $ 65 uA DC sink: 141 uA less 65 uA in 10 kOhm sets the tone DC near 0.7 V
 
 * ---------------------------------------------------------------- estimated wire loads
 Cw1 in    vssa 30f

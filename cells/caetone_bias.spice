@@ -43,7 +43,7 @@ XMvt  vb_div pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 a
 * Pair scaled from the divider (10 uA tail against 8 uA). 6 uA forced into the
 * diode side gives alpha = 0.6. The simulated gain at full alpha runs from
 * 3.33 at the slow corner to 3.53 at the fast one, so alpha = 0.6 puts K
-* between 3.06 and 3.25 at vpre, and the loop moves least to reach 3.
+* between 3.05 and 3.23 at vpre (loop_ac), and the loop moves least to reach 3.
 XMra  vpre  vpre   rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XMrb  vdda  vb_div rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XMrs  rtail vbn    vssa  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,7 +4,7 @@
 .subckt caetone_div steer steer_dc mid vctl vb_div vdda vssa
 
 * ---------------------------------------------------------------- signal pair
-* Weak inversion, so alpha follows vctl at about 4 per volt of K near 0.63.
+* Weak inversion, so alpha follows vctl - vb_div exponentially.
 XMa   mid   vctl   steer    vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMb   vdda  vb_div steer    vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

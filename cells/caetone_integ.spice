@@ -28,8 +28,8 @@ XRf10 rf9    vflt   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XCf   vflt   vssa   sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13                 $ 1.6 pF with 100 kOhm, 1 MHz
 
 * ---------------------------------------------------------------- OTA
-* Split tail with 8.6 MOhm between the sources: gm near 0.2 uS and a linear
-* range of about +-0.5 V, which the 4 MHz ripple on vrect needs.
+* Split tail with 8.6 MOhm between the sources. The resistor sets gm near
+* 0.16 uS and a linear range of about +-0.5 V.
 XMa   oa    vref   sa   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMb   vint  vflt   sb   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRdg  sa    sb     vssa sky130_fd_pr__res_high_po w=0.35 l=9262            $ 8.6 MOhm
@@ -83,14 +83,14 @@ XNp2  vpb   gon    vc   vssa sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 
 XPp2  vpb   go     vc   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- divider gate
-* Separate hold switch: the divider gate sits low (K near 2.6) while C_int is preset.
+* Separate hold switch: the divider gate sits low (K near 2.7) while C_int is preset.
 XNg   vint  go     vctl vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPg   vint  gon    vctl vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNh   vctl  gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- clamp
-* One low threshold either side of vpre. At the operating point, some 30 mV
-* from vpre, both devices are far below threshold and leak picoamperes.
+* One low threshold either side of vpre. At the settled vctl, within 72 mV of
+* vpre at every corner, they pass at most 0.7 nA (fast corner).
 XMcn  vint  vint   vpre vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcp  vint  vint   vpre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

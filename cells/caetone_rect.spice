@@ -11,7 +11,7 @@ XMt2  ylo  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=
 XMt3  i_rect pd vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- input gain stage
-* Regular-threshold input device keeps the input node near 0.75 V, which is
+* Regular-threshold input device keeps the input node near 1 V, which is
 * the headroom that the PMOS conveyor needs above the NMOS mirror diode.
 XMa   ylo   i_rect vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 2 uA, gain near 50
 XMl   yhi   vbp    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 uA load
