@@ -187,7 +187,9 @@ The OTA's load mirror was a pair of 1 x 2 um devices. Because the
 degenerated pair has only 0.16 uS, their current mismatch read as tens of
 millivolts of offset, and the amplitude spread over 8 mismatch samples of
 osc was 231 to 334 mV. The load mirror is now 4 x 8 um and the input pair
-8 x 4 um, which gives 281 to 325 mV.
+8 x 4 um, which gives 281 to 325 mV in the same samples. (The draw of
+each sample follows the order of the devices in the netlist, so a reordered
+cell gives other samples. The last sign-off run reads 267 to 319 mV.)
 
 3.16 Preset buffer too slow for a late bias edge
 ------------------------------------------------

@@ -56,12 +56,12 @@ slow is ss, 1.62 V and -20 C, fast is ff, 1.98 V and 85 C.
 | pd_current | pd.ipd_ua | at most 1 uA | | | 0.372 | met |
 | envelope_step | step.overshoot_pct | at most 20 % | 19.8 | 0.2 | 7.5 | met |
 | amp_stability | loop_ac.hf_margin_db | at least 10 dB | 56.0 | 58.5 | 57.4 | met |
-| no_latch | latch.dc_loop_gain | at most 0.5 | 5.6e-11 | 0 | 5.6e-11 | met |
+| no_latch | latch.dc_loop_gain | at most 0.5 | 5.6e-11 | 1.1e-10 | 0 | met |
 | drift (stretch) | drift.drift_pct | -4 to 4 % | -3.73 | | | met |
 
 A blank cell is a corner where the row is not judged. Over 8 fixed-seed
-mismatch samples of osc at typical, the amplitude runs from 280.8 to
-324.0 mV (2 outside its limit) and THD from -45.6 to -35.0 dBc (6 outside),
+mismatch samples of osc at typical, the amplitude runs from 266.7 to
+319.0 mV (3 outside its limit) and THD from -43.8 to -35.0 dBc (7 outside),
 so amplitude_mismatch and thd_mismatch are unmet. Every unmet row stands in
 `signoff/pending` with its reason, together with the rows whose parts come
 later (the model, the search, its flow and the one-step co-simulation).
