@@ -41,6 +41,8 @@ XMla  oa    oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as
 XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- loop filter
+* R_z of 24 units. At 20 the step overshot 19.9 % at typical. At 28, with
+* the ripple filter at 1.5 MHz, it overshot 11.5 % but THD fell by 1.8 dB.
 XCp   vint  vssa   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                       $ 0.08 pF: the ripple filter does this job now, and 0.7 pF cost phase
 XRz1  vint   rz1    vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRz2  rz1    rz2    vssa sky130_fd_pr__res_high_po w=1 l=29.62
@@ -61,8 +63,12 @@ XRz16 rz15   rz16   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRz17 rz16   rz17   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRz18 rz17   rz18   vssa sky130_fd_pr__res_high_po w=1 l=29.62
 XRz19 rz18   rz19   vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XRz20 rz19   vc     vssa sky130_fd_pr__res_high_po w=1 l=29.62
-XCi   vc    vssa   sky130_fd_pr__cap_mim_m3_1 w=111.7 l=111.7               $ 25 pF, zero near 32 kHz with 200 kOhm
+XRz20 rz19   rz20   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz21 rz20   rz21   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz22 rz21   rz22   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz23 rz22   rz23   vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XRz24 rz23   vc     vssa sky130_fd_pr__res_high_po w=1 l=29.62
+XCi   vc    vssa   sky130_fd_pr__cap_mim_m3_1 w=111.7 l=111.7               $ 25 pF, zero near 27 kHz with 240 kOhm
 
 * ---------------------------------------------------------------- preset buffer
 * Enabled only during the hold. 40 uA slews 25 pF to vpre in 0.7 us. At 20 uA

@@ -30,7 +30,7 @@ XPs4  s4 c4n in vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=1 ad=37.12 as=3
 * C2 equals C1 at every code once the 1 pF load, the kick capacitor and the
 * estimated wiring at out are counted.
 XR2   out   vssa  vssa sky130_fd_pr__res_high_po w=1 l=37.32                 $ 12.5 kOhm, 10 kOhm with the 50 kOhm load
-XC2   out   vssa  sky130_fd_pr__cap_mim_m3_1 w=43.5 l=43.5                    $ 3.81 pF
+XC2   out   vssa  sky130_fd_pr__cap_mim_m3_1 w=38.97 l=38.97                  $ 3.06 pF
 XC2b0 out   t0    sky130_fd_pr__cap_mim_m3_1 w=9.42  l=9.42
 XC2b1 out   t1    sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
 XC2b2 out   t2    sky130_fd_pr__cap_mim_m3_1 w=18.99 l=18.99
@@ -55,6 +55,7 @@ XIp4  c4n c4 vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29
 XIn4  c4n c4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- kick
-* A full-swing edge on kick steps out by about 150 mV against 8 pF.
-XCk   kick  out   sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22                  $ 0.75 pF
+* A full-swing edge on kick steps out by about 300 mV against 9 pF. At half
+* this size the kick was no larger than the DC step's ringing left at go.
+XCk   kick  out   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24                  $ 1.5 pF
 .ends caetone_wien

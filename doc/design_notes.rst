@@ -199,6 +199,23 @@ vpre. With the bias edge 0.5 us late (make wake-edge at typical), vctl was
 released at 0.9 V instead of 1.12 V, the kick was lost and the tone needed
 30 us to regrow. The buffer now carries 40 uA.
 
+3.17 Kick smaller than the ringing it meets
+-------------------------------------------
+
+The kick of the plan, 0.75 pF, stepped the tone by about 150 mV, while the
+network's DC step at pd_n still rang with 100 to 200 mV when go came. The
+kick capacitor is now 1.5 pF and C2 is 0.75 pF smaller, so C2 still equals C1.
+Wake at slow fell from 24.9 to 21.3 us and at fast from 19.2 to 18.7 us
+(wake at those corners, R_z then 200 kOhm).
+
+3.18 Step overshoot at the limit
+-------------------------------
+
+With R_z at 200 kOhm the step overshot 19.9 % at typical (step), at the
+limit. R_z is now 240 kOhm, which gives 16.5 %, at the cost of wake. Wake
+rose to 18.0, 21.9 and 20.4 us at typical, slow and fast, so it now also
+misses 20 us at fast.
+
 4 Open design work
 ==================
 
@@ -218,5 +235,11 @@ The items below are known and not yet fixed. Each unmet row stands in
 * The network's DC step when pd_n rises still rings when go releases the
   loop, because K cannot fall below 0.8 of its top during the hold. The
   phase of that ringing against the kick sets the start, so wake runs from
-  6.5 to 25 us over the recorded runs. Damping the network during the hold
+  11 to 22 us over the recorded runs. Damping the network during the hold
   is the next step.
+* Once the tone overshoots, the loop pulls K down slowly. The degeneration
+  resistor of the OTA limits its output to about 80 nA for a 0.7 V error
+  whatever the tail current, so C_int slews about 3 mV/us and vctl moves
+  only 27 mV in the 6 us after a 100 % overshoot at the fast corner (wake at
+  fast). The settling after start is then set by the envelope near K = 3.
+  A path that adds current only for large errors is the next step.

@@ -47,21 +47,21 @@ slow is ss, 1.62 V and -20 C, fast is ff, 1.98 V and 85 C.
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
 | function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.002 | | | met |
-| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 303.6 | 347.8 | 288.4 | missed at slow |
-| thd | osc.thd_dbc | at most -40 dBc | -38.7 | -35.3 | -36.9 | missed |
-| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -38.7 | -35.3 | -36.9 | missed |
-| startup | osc.start_us | at most 30 us | 17.0 | 21.6 | 21.1 | met |
+| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 303.5 | 348.1 | 288.3 | missed at slow |
+| thd | osc.thd_dbc | at most -40 dBc | -38.1 | -34.9 | -36.5 | missed |
+| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -38.1 | -34.9 | -36.5 | missed |
+| startup | osc.start_us | at most 30 us | 20.0 | 20.7 | 22.1 | met |
 | power | osc.power_mw | at most 0.85 mW | 0.558 | | | met |
-| wake | wake.wake_us | at most 20 us | 15.2 | 24.9 | 19.2 | missed at slow |
+| wake | wake.wake_us | at most 20 us | 18.0 | 21.9 | 20.4 | missed at slow and fast |
 | pd_current | pd.ipd_ua | at most 1 uA | | | 0.372 | met |
-| envelope_step | step.overshoot_pct | at most 20 % | 19.8 | 0.2 | 7.5 | met |
+| envelope_step | step.overshoot_pct | at most 20 % | 16.5 | 5.7 | 4.8 | met |
 | amp_stability | loop_ac.hf_margin_db | at least 10 dB | 56.0 | 58.5 | 57.4 | met |
 | no_latch | latch.dc_loop_gain | at most 0.5 | 5.6e-11 | 1.1e-10 | 0 | met |
-| drift (stretch) | drift.drift_pct | -4 to 4 % | -3.73 | | | met |
+| drift (stretch) | drift.drift_pct | -4 to 4 % | -3.70 | | | met |
 
 A blank cell is a corner where the row is not judged. Over 8 fixed-seed
 mismatch samples of osc at typical, the amplitude runs from 266.7 to
-319.0 mV (3 outside its limit) and THD from -43.8 to -35.0 dBc (7 outside),
+318.9 mV (3 outside its limit) and THD from -44.0 to -34.6 dBc (7 outside),
 so amplitude_mismatch and thd_mismatch are unmet. Every unmet row stands in
 `signoff/pending` with its reason, together with the rows whose parts come
 later (the model, the search, its flow and the one-step co-simulation).
