@@ -6,9 +6,9 @@
 * ---------------------------------------------------------------- power-down
 XMpi  pd   pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMni  pd   pd_n vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMt1  vg_reg pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1  vg_reg pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 XMt2  in   pd   vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt3  mid  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3  mid  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- regulated common-gate input
 XMb1  in     vbp    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6   $ 40 uA input bias, four PMOS units
@@ -35,7 +35,7 @@ XMk1  mid    vcn  m1c  vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 
 XMqp  vcn    vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 2.5 uA, a quarter unit
 XMq1  vcn    vcn  qm   vssa sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ cascode density
 XMq2  qm     qm   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ mirror 1 diode density
-XMt4  vcn    pd   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt4  vcn    pd   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum tie, the stack is off in power-down
 
 * ---------------------------------------------------------------- DC cancellation
 XMr2  i_rect vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16.8 l=2 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ 10 uA, one unit widened 5 %: centred in simulation against the copy's higher drain voltage

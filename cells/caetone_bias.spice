@@ -19,7 +19,7 @@ XMrn  vbn   pd   vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 a
 * ---------------------------------------------------------------- PMOS gate bias
 XMn1  vbp   vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA
 XMpd  vbp   vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ PMOS unit 10 uA, long for matched DC cancellation
-XMpt  vbp   pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpt  vbp   pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- mirror 2 cascode bias
 * Diode at the cascode density below a 40 kOhm drop, so the main devices of
@@ -28,8 +28,8 @@ XMpt  vbp   pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as
 * second harmonic open loop, -42 dBc at 0.4 V).
 XMn2  vbpc  vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRpc  vdda  pcs  vssa sky130_fd_pr__res_high_po w=1 l=118.48                $ 40 kOhm, four R1 units in length
-XMpc  vbpc  vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMct  vbpc  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpc  vbpc  vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode density, l=1 as the mirror 2 cascodes
+XMct  vbpc  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- divider gate bias
 * Tracks the mirror 2 diode (same density), 0.1 V lower so the pair stays saturated.
@@ -37,17 +37,17 @@ XMpm  pmid  pmid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as
 XRvb  pmid  vb_div vssa sky130_fd_pr__res_high_po w=1 l=29.62              $ 10 kOhm, one R1 unit
 XMn3  vb_div vbn vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tied high in power-down: tied low, it drew 100 uA through the diode and 10 kOhm.
-XMvt  vb_div pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMvt  vb_div pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- preset replica
 * Pair scaled from the divider (10 uA tail against 8 uA). 6 uA forced into the
 * diode side gives alpha = 0.6. The simulated gain at full alpha runs from
 * 3.33 at the slow corner to 3.53 at the fast one, so alpha = 0.6 puts K
 * between 3.05 and 3.23 at vpre (loop_ac), and the loop moves least to reach 3.
-XMra  vpre  vpre   rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XMrb  vdda  vb_div rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XMra  vpre  vpre   rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6   $ same L and density as the divider pair
+XMrb  vdda  vb_div rtail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6   $ same L and density as the divider pair
 XMrs  rtail vbn    vssa  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrp  vpre  vbp    vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XMrp  vpre  vbp    vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78   $ 6 uA, 0.6 of a PMOS unit, sets alpha = 0.6
 XMrv  vpre  pd     vssa  vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- estimated wire loads

@@ -26,8 +26,8 @@ XMfp  vssa  z     i_cmp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 
 * ---------------------------------------------------------------- output buffer
 * Regular-threshold PMOS: the low-threshold ones leaked 0.7 uA in power-down
 * at the fast corner.
-XMo1p zb    z     vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo1p zb    z     vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ regular threshold for power-down leakage
 XMo1n zb    z     vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMo2p osc   zb    vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo2p osc   zb    vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the first stage, drives the kit inverter
 XMo2n osc   zb    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends caetone_cmp

@@ -30,15 +30,15 @@ XCf   vflt   vssa   sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13                 $
 * ---------------------------------------------------------------- OTA
 * Split tail with 8.6 MOhm between the sources. The resistor sets gm near
 * 0.16 uS and a linear range of about +-0.5 V.
-XMa   oa    vref   sa   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMb   vint  vflt   sb   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMa   oa    vref   sa   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8 x 4 um for offset under mismatch
+XMb   vint  vflt   sb   vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XMa
 XRdg  sa    sb     vssa sky130_fd_pr__res_high_po w=0.35 l=9262            $ 8.6 MOhm
 XMta  sa    vbn    ta   vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 250 nA, two in series: 60 nA slewed C_int at 2.4 mV/us, too slow to pull K down at the fast corner
-XMua  ta    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtb  sb    vbn    tb   vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub  tb    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMua  ta    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ second of the tail pair
+XMtb  sb    vbn    tb   vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XMta
+XMub  tb    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XMua
 XMla  oa    oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large: a current mismatch here reads as offset through the low gm
-XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlb  vint  oa     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XMla
 
 * ---------------------------------------------------------------- loop filter
 * R_z of 24 units. At 20 the step overshot 19.9 % at typical. At 28, with
@@ -83,16 +83,16 @@ XMe2  be2   gon    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16
 
 * ---------------------------------------------------------------- preset switches
 * Both ends of R_z go to vpre while go is low, so C_int starts charged.
-XNp1  vpb   gon    vint vssa sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPp1  vpb   go     vint vdda sky130_fd_pr__pfet_01v8     w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNp2  vpb   gon    vc   vssa sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPp2  vpb   go     vc   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNp1  vpb   gon    vint vssa sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, faces vint
+XPp1  vpb   go     vint vdda sky130_fd_pr__pfet_01v8     w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long, faces vint
+XNp2  vpb   gon    vc   vssa sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide enough to charge 25 pF in the hold
+XPp2  vpb   go     vc   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide enough to charge 25 pF in the hold
 
 * ---------------------------------------------------------------- divider gate
 * Separate hold switch: the divider gate sits low (K near 2.7) while C_int is preset.
 XNg   vint  go     vctl vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPg   vint  gon    vctl vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNh   vctl  gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNh   vctl  gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, low leakage on vctl
 
 * ---------------------------------------------------------------- clamp
 * One low threshold either side of vpre. At the settled vctl, within 72 mV of
@@ -104,8 +104,8 @@ XMcp  vint  vint   vpre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as
 * Long regular-threshold devices on every node of the OTA and the loop
 * filter. A short low-threshold tie on oa leaked 120 nA at the fast corner,
 * half the OTA's tail, and moved its balance point by 0.4 V.
-XMt1  vint  pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt2  vc    pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt3  oa    pd_n   vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt4  bo    pd_n   vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1  vint  pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, low leakage
+XMt2  vc    pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, low leakage on C_int
+XMt3  oa    pd_n   vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS, leaked 120 nA when short
+XMt4  bo    pd_n   vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie
 .ends caetone_integ

@@ -7,7 +7,7 @@
 XMpi  pd   pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMni  pd   pd_n vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMt1  yhi  pd   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMt2  ylo  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2  ylo  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 XMt3  i_rect pd vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- input gain stage
@@ -28,11 +28,11 @@ XMcp  ndio  ylo    i_rect vdda sky130_fd_pr__pfet_01v8     w=16 l=0.35 nf=1 ad=4
 * ---------------------------------------------------------------- output mirrors
 * Long channels: at l=1 the drain-voltage difference between diode and copy
 * read 12 % high at typical and 21 % at the fast corner.
-XMp1  pdio  pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp2  vrect pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMn1  ndio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2  qdio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp3  qdio  qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp1  pdio  pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ l=4 for copy accuracy, see above
+XMp2  vrect pdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches XMp1
+XMn1  ndio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ l=4 for copy accuracy
+XMn2  qdio  ndio   vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XMn1
+XMp3  qdio  qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ l=4 for copy accuracy
 XMp4  vrect qdio   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=7.75 l=4 nf=1 ad=2.248 as=2.248 pd=16.08 ps=16.08 $ 3 % narrow: balances the two-mirror half against the one-mirror half at typical
 
 * ---------------------------------------------------------------- R_out and filter

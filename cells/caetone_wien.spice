@@ -15,16 +15,16 @@ XC1b1 na    s1    sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
 XC1b2 na    s2    sky130_fd_pr__cap_mim_m3_1 w=18.99 l=18.99
 XC1b3 na    s3    sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92
 XC1b4 na    s4    sky130_fd_pr__cap_mim_m3_1 w=38.13 l=38.13
-XNs0  s0 c0  in vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPs0  s0 c0n in vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNs1  s1 c1  in vssa sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPs1  s1 c1n in vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNs2  s2 c2  in vssa sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPs2  s2 c2n in vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XNs3  s3 c3  in vssa sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPs3  s3 c3n in vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XNs4  s4 c4  in vssa sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPs4  s4 c4n in vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=1 ad=37.12 as=37.12 pd=256.6 ps=256.6
+XNs0  s0 c0  in vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ LSB switch, binary with the bank
+XPs0  s0 c0n in vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ LSB switch, binary with the bank
+XNs1  s1 c1  in vssa sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ binary
+XPs1  s1 c1n in vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ binary
+XNs2  s2 c2  in vssa sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ binary
+XPs2  s2 c2n in vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ binary
+XNs3  s3 c3  in vssa sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ binary
+XPs3  s3 c3n in vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6   $ binary
+XNs4  s4 c4  in vssa sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ MSB, low on-resistance against 2.9 pF
+XPs4  s4 c4n in vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=1 ad=37.12 as=37.12 pd=256.6 ps=256.6   $ MSB, low on-resistance against 2.9 pF
 
 * ---------------------------------------------------------------- shunt branch
 * C2 equals C1 at every code once the 1 pF load, the kick capacitor and the
