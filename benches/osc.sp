@@ -23,10 +23,11 @@ Vclk   clk   0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
 Vrst   rst_n 0 PWL(0 0 1.2u 0 1.201u {vdd})
 Ven    en    0 PWL(0 0 1.5u 0 1.501u {vdd})
 Vload  load  0 0
+Vcal   cal   0 0
 Vcin   cin   0 0
 
-Xctrl  clk rst_n en load cin cin cin cin cin osc
-+      pd_n go kick c0 c1 c2 c3 c4 fault vddl 0 caetone_ctrl_io vhi={vdd}
+Xctrl  clk rst_n en cal load cin cin cin cin cin osc
++      pd_n go kick c0 c1 c2 c3 c4 done fault vddl 0 caetone_ctrl_io vhi={vdd}
 
 * ---------------------------------------------------------------- core and load
 Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core

@@ -22,6 +22,7 @@ Xfeed  ibias vref vddb caetone_feed
 Vclk   clk   0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
 Vrst   rst_n 0 PWL(0 0 0.2u 0 0.201u {vdd})
 Vload  load  0 PWL(0 0 0.5u 0 0.501u {vdd} 0.8u {vdd} 0.801u 0)
+Vcal   cal   0 0
 Ven    en    0 PWL(0 0 3u 0 3.001u {vdd})
 Vcin0  cin0  0 {vdd}
 Vcin1  cin1  0 0
@@ -29,8 +30,8 @@ Vcin2  cin2  0 {vdd}
 Vcin3  cin3  0 {vdd}
 Vcin4  cin4  0 0
 
-Xctrl  clk rst_n en load cin0 cin1 cin2 cin3 cin4 osc
-+      pd_n go kick c0 c1 c2 c3 c4 fault vddl 0 caetone_ctrl_io vhi={vdd}
+Xctrl  clk rst_n en cal load cin0 cin1 cin2 cin3 cin4 osc
++      pd_n go kick c0 c1 c2 c3 c4 done fault vddl 0 caetone_ctrl_io vhi={vdd}
 
 * ---------------------------------------------------------------- core and load
 Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core

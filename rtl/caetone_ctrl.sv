@@ -8,6 +8,7 @@ module caetone_ctrl #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       cal,
     input  logic       load,
     input  logic [4:0] code_in,
     input  logic       osc,
@@ -15,7 +16,9 @@ module caetone_ctrl #(
     output logic       go,
     output logic       kick,
     output logic [4:0] code,
-    output logic       fault
+    output logic       done,
+    output logic       fault,
+    output logic [8:0] count
 );
 
     localparam int WAKE_CYCLES  = 30;
@@ -42,6 +45,13 @@ module caetone_ctrl #(
 
     assign pd_n = state[0];
     assign go   = state[1];
+
+    // Search not built yet
+    assign done  = 1'b0;
+    assign count = '0;
+
+    logic unused_cal;
+    assign unused_cal = cal;
 
     // ------------------------------------------------------------------------
     // Sequencer

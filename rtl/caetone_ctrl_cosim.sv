@@ -5,8 +5,8 @@
 // vlnggen lists ports in its own order, so every signal goes through one
 // input vector and one output vector with a fixed bit map
 module caetone_ctrl_cosim (
-    input  logic [9:0] din,
-    output logic [8:0] dout
+    input  logic [10:0] din,
+    output logic [18:0] dout
 );
 
     caetone_ctrl ctrl (
@@ -16,11 +16,14 @@ module caetone_ctrl_cosim (
         .osc     (din[3]),
         .load    (din[4]),
         .code_in (din[9:5]),
+        .cal     (din[10]),
         .pd_n    (dout[0]),
         .go      (dout[1]),
         .kick    (dout[2]),
         .code    (dout[7:3]),
-        .fault   (dout[8])
+        .fault   (dout[8]),
+        .done    (dout[9]),
+        .count   (dout[18:10])
     );
 
 endmodule

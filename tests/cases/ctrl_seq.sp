@@ -26,6 +26,7 @@ Ven    en    0 PWL(0 0 1u 0 1.001u {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd}
 Vload  load  0 PWL(0 0 500n 0 501n {vdd} 550n {vdd} 551n 0
 +                  1.6u 0 1.601u {vdd} 1.65u {vdd} 1.651u 0
 +                  4u 0 4.001u {vdd} 4.05u {vdd} 4.051u 0)
+Vcal   cal   0 0
 Vcin0  cin0  0 PWL(0 0 450n 0 451n {vdd} 1.55u {vdd} 1.551u 0 3.95u 0 3.951u {vdd} 4.1u {vdd} 4.101u 0)
 Vcin1  cin1  0 PWL(0 0 1.55u 0 1.551u {vdd} 4.1u {vdd} 4.101u 0)
 Vcin2  cin2  0 PWL(0 0 450n 0 451n {vdd} 3.95u {vdd} 3.951u 0)
@@ -40,8 +41,8 @@ Vrun   osc_run  0 PWL(0 {vdd} 6u {vdd} 6.001u 0 10.5u 0 10.501u {vdd})
 Bosc   osc_a    0 V = v(osc_run) > {vdd/2} ? v(osc_free) : 0
 
 * ---------------------------------------------------------------- device under test
-Xctrl  clk rst_n en load cin0 cin1 cin2 cin3 cin4 osc_a
-+      pd_n go kick code0 code1 code2 code3 code4 fault vdd 0 caetone_ctrl_io vhi={vdd}
+Xctrl  clk rst_n en cal load cin0 cin1 cin2 cin3 cin4 osc_a
++      pd_n go kick code0 code1 code2 code3 code4 done fault vdd 0 caetone_ctrl_io vhi={vdd}
 
 .control
 set num_threads=1
