@@ -29,9 +29,9 @@ set ng_nomodcheck
 set num_threads=1
 """
 
-SIGNALS = ["clk", "rst_n", "en", "load", "cin0", "cin1", "cin2", "cin3", "cin4",
-           "osc_a", "pd_n", "go", "kick", "code0", "code1", "code2", "code3",
-           "code4", "fault"]
+SIGNALS = ["clk", "rst_n", "en", "cal", "load", "cin0", "cin1", "cin2", "cin3",
+           "cin4", "osc_a", "pd_n", "go", "kick", "code0", "code1", "code2",
+           "code3", "code4", "done", "fault"]
 
 CLOCK_PERIOD  = 50e-9
 DEFAULT_CODE  = 11
@@ -43,6 +43,16 @@ SYNC_CYCLES   = (2, 3)
 THRESHOLD     = 0.9
 PATH_DELAY    = 5e-9
 SLACK_CYCLES  = 0.1
+
+# The deck's tone follows the code with 2 MHz at code 6.4, which the search
+# reaches through trials 16, 8, 4, 6 and 7 and the pair 6 and 7
+SEARCH_CODES  = [16, 8, 4, 6, 7, 6, 7, 6]
+SEARCH_RESULT = 6
+TRIAL_PERIODS = 16
+FINAL_PERIODS = 32
+SETTLE_EDGES  = 2
+HOLD_TIME     = 200e-9
+PERIOD_SLACK  = 0.5
 
 LOG_ERRORS = re.compile(r"error|cannot open|failed|not found", re.IGNORECASE)
 
@@ -139,6 +149,28 @@ def high_intervals(waves, name):
     if ends.size < starts.size:
         ends = np.append(ends, waves.time[-1])
     return list(zip(starts, ends))
+
+
+def held_codes(waves, start, end):
+    """Codes that stay on the banks for longer than HOLD_TIME, with their start."""
+    inside = (waves.time >= start) & (waves.time <= end)
+    time = waves.time[inside]
+    code = sum((waves[f"code{bit}"][inside] > THRESHOLD).astype(int) << bit for bit in range(5))
+    steps = np.concatenate([[0], np.flatnonzero(np.diff(code)) + 1, [time.size]])
+    held = []
+    for first, last in zip(steps[:-1], steps[1:]):
+        if time[last - 1] - time[first] > HOLD_TIME:
+            if held and held[-1][0] == code[first]:
+                continue
+            held.append((int(code[first]), time[first]))
+    return held
+
+
+def search_window(waves):
+    request = rises(waves, "cal")
+    assert request.size == 1, "the deck must request one search"
+    reset = first_after(falls(waves, "rst_n"), request[0])
+    return request[0], reset
 
 
 def osc_gap(waves):
@@ -263,8 +295,8 @@ def test_code_ignores_code_in_without_load(waves):
                               for bit in range(5) for rising in (True, False)])
     changes = changes[changes > last_load]
     assert changes.size, "code_in never changes after the last load"
-    reset = falls(waves, "rst_n")[0]
-    for time in np.linspace(changes.max() + CLOCK_PERIOD, reset, 20):
+    request, _ = search_window(waves)
+    for time in np.linspace(changes.max() + CLOCK_PERIOD, request, 20):
         assert word(waves, "code", time) == stored
 
 
@@ -310,3 +342,62 @@ def test_fault_sticky_until_enable_falls(waves):
     assert np.all(samples_high(waves, "fault", trip + PATH_DELAY, disable))
     clear = first_after(falls(waves, "fault"), trip) - disable
     assert 0 < clear <= CLOCK_PERIOD + PATH_DELAY
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def test_search_starts_on_cal_rise(waves):
+    request, _ = search_window(waves)
+    assert level(waves, "go", request)
+    before = word(waves, "code", request)
+    assert before != SEARCH_CODES[0]
+    held = held_codes(waves, request - 1e-6, request + 1e-6)
+    assert [code for code, _ in held] == [before, SEARCH_CODES[0]]
+    assert 0 < held[1][1] - request <= CLOCK_PERIOD + PATH_DELAY
+
+
+def test_search_trial_sequence(waves):
+    request, reset = search_window(waves)
+    codes = [code for code, _ in held_codes(waves, request + PATH_DELAY, reset)]
+    assert codes == SEARCH_CODES
+
+
+def test_search_count_lengths(waves):
+    request, reset = search_window(waves)
+    held = held_codes(waves, request + PATH_DELAY, reset)
+    done = first_after(rises(waves, "done"), request)
+    ends = [start for _, start in held[1:]]
+    assert ends[-1] == pytest.approx(done, abs=PATH_DELAY)
+    edges = falls(waves, "osc_a")
+    lengths = []
+    for (code, start), end in zip(held, ends):
+        inside = edges[(edges > start) & (edges < end)]
+        lengths.append(np.median(np.diff(inside)))
+        periods = (end - start) / lengths[-1]
+        wanted = SETTLE_EDGES + (TRIAL_PERIODS if len(lengths) <= 5 else FINAL_PERIODS)
+        if len(lengths) == 1:
+            # The request comes at any phase of the tone, so the first settle
+            # lasts one to two periods
+            assert wanted - 1 - PERIOD_SLACK < periods < wanted + PERIOD_SLACK, f"code {code}"
+        else:
+            assert periods == pytest.approx(wanted, abs=PERIOD_SLACK), f"code {code}"
+
+
+def test_done_marks_the_result(waves):
+    request, reset = search_window(waves)
+    assert not np.any(samples_high(waves, "done", waves.time[0], request))
+    done = rises(waves, "done")
+    assert done.size == 1
+    assert request < done[0] < reset
+    assert word(waves, "code", done[0] + PATH_DELAY) == SEARCH_RESULT
+    assert word(waves, "code", reset - PATH_DELAY) == SEARCH_RESULT
+    assert np.all(samples_high(waves, "done", done[0] + PATH_DELAY, reset))
+    clear = first_after(falls(waves, "done"), done[0]) - reset
+    assert 0 < clear <= PATH_DELAY
+
+
+def test_search_keeps_fault_low(waves):
+    request, reset = search_window(waves)
+    assert not np.any(samples_high(waves, "fault", request, reset))
