@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/caetone.sim.osc/spec/osc/typical
 
-.PHONY: all test tone wake-edge layout crossings
+.PHONY: all test tone wake-edge layout crossings flow
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
@@ -34,6 +34,14 @@ tone: cosim layout
 		echo "make tone: some rows are unmet at typical, see above"
 	$(PYTHON) -m caetone_meas.plot $(OSC_RUN)/osc.txt --settle 40e-6 \
 		--title "osc at typical: tt, 1.8 V, 27 C" --out doc/tone.png
+
+# ----------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+flow:
+	flow/caetone_ctrl.sh
+	$(PYTHON) -m caetone_meas.flow build/flow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
