@@ -7,6 +7,7 @@ import re
 import sys
 
 from .amp import amplifier_harmonics
+from .count import count_figures
 from .loop import hf_margin_db
 from .ripple import ripple_peaks
 from .tone import measure_tone, overshoot_pct, wake_time
@@ -55,6 +56,18 @@ def build_parser():
     ripple.add_argument("--name", required=True, help="figures are NAME_f_mv and NAME_2f_mv")
     ripple.add_argument("--settle", type=seconds, help="settled cycles begin here (default: the last 20 cycles)")
 
+    count = add("count", "first search count against the tone period of its window")
+    count.add_argument("--osc", required=True, help="vector of the comparator output that the logic counts")
+    count.add_argument("--bits", required=True,
+                       help="vectors of the count readback, least significant first, as a pattern "
+                            "with {} for the bit number")
+    count.add_argument("--width", type=int, required=True, help="number of count bits")
+    count.add_argument("--periods", type=int, required=True, help="tone periods in the count")
+    count.add_argument("--clock", type=seconds, required=True, help="reference clock period")
+    count.add_argument("--vdd", type=float, required=True, help="logic supply in V")
+    count.add_argument("--rising", action="store_true",
+                       help="the logic counts rising comparator edges (default: falling)")
+
     loop = commands.add_parser("loop", help="gain margin of an opened loop away from the tone")
     loop.add_argument("file", help="wrdata file of an AC sweep")
     loop.add_argument("--magnitude", required=True, help="vector of the loop gain in dB")
@@ -81,6 +94,10 @@ def measure(arguments):
             figures.update(amplifier_harmonics(time, values, waveform.vector(arguments.amp_in),
                                                waveform.vector(arguments.amp_out), arguments.settle))
         return figures
+    if arguments.command == "count":
+        bits = [waveform.vector(arguments.bits.format(bit)) for bit in range(arguments.width)]
+        return count_figures(time, values, waveform.vector(arguments.osc), bits, arguments.vdd,
+                             arguments.periods, arguments.clock, falling=not arguments.rising)
     if arguments.command == "step":
         return {"overshoot_pct": overshoot_pct(time, values, arguments.t_up, arguments.t_down)}
     return {"wake_us": wake_time(time, values, arguments.t0, arguments.settle) * 1e6}
