@@ -4,9 +4,8 @@
 ROOT    := $(CURDIR)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OSC_RUN := build/signoff/caetone.sim.osc/spec/osc/typical
 
-.PHONY: all test tone wake-edge layout crossings flow
+.PHONY: all test tone wake-edge layout crossings flow code-sweep plots
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
@@ -32,8 +31,12 @@ build/gds/%.gds: cells/%.spice layout/caetone_layout.py
 tone: cosim layout
 	signoff sim signoff/caetone.toml osc --corner typical --samples 0 || \
 		echo "make tone: some rows are unmet at typical, see above"
-	$(PYTHON) -m caetone_meas.plot $(OSC_RUN)/osc.txt --settle 40e-6 \
-		--title "osc at typical: tt, 1.8 V, 27 C" --out doc/tone.png
+	$(PYTHON) doc/plots.py tone --signoff build/signoff/caetone.sim.osc
+
+# Datasheet figures from the last signoff run, or from signoff sim where a
+# bench has no such run
+plots:
+	$(PYTHON) doc/plots.py
 
 # ----------------------------------------------------------------------------
 # Logic through the stock OpenROAD flow
@@ -78,3 +81,11 @@ crossings: cosim layout
 				2>&1 | tee -a build/crossings.log || true; \
 		done; \
 	done
+
+# Whole circuit at a few loaded codes at typical, for frequency against code.
+# Every line is kept in build/code_sweep.log, misses too.
+SWEEP_CODES := 0,8,16,24,31
+
+code-sweep: cosim layout
+	signoff sim benches/recorded/code_sweep.toml code_sweep --corner typical --samples 0 -j 2 \
+		--at code=$(SWEEP_CODES) 2>&1 | tee build/code_sweep.log || true

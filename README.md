@@ -140,9 +140,12 @@ The make targets are listed below.
 | `make cosim` | builds the Verilator model of the control logic for d_cosim |
 | `make layout` | draws caetone_amp, caetone_rect and caetone_div into `build/gds` |
 | `make tone` | runs the whole circuit at typical, prints its figures and writes `doc/tone.png` |
+| `make flow` | runs the stock OpenROAD flow on the control logic into `build/flow` and prints its violations and slack |
+| `make plots` | draws the datasheet figures in `doc/` from the sign-off and simulation run folders |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/` |
 | `make wake-edge` | recorded runs of wake with the bias edge moved, outside CI |
 | `make crossings` | recorded runs of each block's shortest bench at four corner crossings, outside CI |
+| `make code-sweep` | recorded runs of the whole circuit at codes 0, 8, 16, 24 and 31 at typical, outside CI |
 
 `python3 sizing/gmid.py sizes` prints the width of each leaf's main device
 from the gm/ID tables in `sizing/tables`, which `python3 sizing/gmid.py tables`
@@ -175,9 +178,10 @@ below.
 | cells/ | one hand-written SPICE subcircuit for each analog leaf, and the core |
 | layout/ | the layout script of the drawn leaves |
 | rtl/ | control logic, its d_cosim wrapper and the rules that build the model |
+| flow/ | the OpenROAD flow script of the control logic, its ORFS settings, SDC and Tcl steps |
 | benches/ | ngspice decks of the sign-off benches, the bias feed, the logic wrapper and the recorded runs |
-| caetone_meas/ | measurement of frequency, amplitude, THD, start, wake, overshoot and loop margin |
+| caetone_meas/ | measurement of frequency, amplitude, THD, start, wake, overshoot, loop margin and the search count, and the flow's report reader |
 | sizing/ | gm/ID tables from ngspice sweeps of the kit's devices, and the script that makes them |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes, the tone plot and the layout plots |
+| doc/ | design review, design notes, the datasheet figures, their generator `plots.py` and the layout plots |
 | tests/ | pytest suites, planted faults and the project's own test inputs |
