@@ -45,5 +45,5 @@ def test_missing_run_fails(tmp_path):
                              "--out", str(tmp_path)],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 1
-    assert "not drawn" in result.stderr
+    assert "no run of wake" in result.stderr
     assert not (tmp_path / "wake.png").exists()
