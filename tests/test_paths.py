@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
-FOLDERS = ["benches", "cells", "caetone_meas", "layout", "rtl", "sizing", "tests"]
-SUFFIX  = {".sp", ".spice", ".inc", ".py", ".toml", ".mk", ".sv", ".tcl"}
+FOLDERS = ["benches", "cells", "caetone_meas", "doc", "flow", "layout", "rtl", "sizing", "tests"]
+SUFFIX  = {".sp", ".spice", ".inc", ".py", ".toml", ".mk", ".sv", ".tcl", ".sdc", ".sh"}
 
 # A kit folder with anything but the variable in front of it
 KIT_PATH = re.compile(r"(?<![\w}])(?:/[\w.-]+)+/sky130A/")
