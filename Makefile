@@ -1,16 +1,16 @@
 # ============================================================================
-# Makefile    Caetone logic model, tone run and tests
+# Makefile    Caetone logic model, Verilog-A model, tone run and tests
 # ============================================================================
 ROOT    := $(CURDIR)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/caetone.sim.osc/spec/osc/typical
 
-.PHONY: all test tone wake-edge layout crossings
+.PHONY: all test model tone wake-edge layout crossings
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
-all: cosim layout
+all: cosim layout model
 
 include rtl/build.mk
 
@@ -22,6 +22,18 @@ layout: $(LEAVES:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.spice layout/caetone_layout.py
 	$(PYTHON) layout/caetone_layout.py $*
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+MODEL := build/model/caetone.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/caetone.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -40,7 +52,7 @@ tone: cosim layout
 # ----------------------------------------------------------------------------
 
 # signoff exits 0 on PASS and OPEN, and non-zero on FAIL or ERROR
-test: cosim layout
+test: cosim layout model
 	$(PYTHON) -m pytest -q tests
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
