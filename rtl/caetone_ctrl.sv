@@ -181,7 +181,8 @@ module caetone_ctrl #(
                                                        : 10'(FINAL_TARGET) - {1'b0, measured};
 
     // Code 31 has no upper neighbour, so a search that keeps every bit ends
-    // there without the final pair
+    // there without the final pair. fault holds until en falls, so a search
+    // requested after a trip ends at once on the default code.
     always_comb begin
         finish = 1'b0;
         result = trial;
