@@ -158,7 +158,7 @@ module caetone_ctrl #(
     // ------------------------------------------------------------------------
 
     // kick is high in the first cycle of RUN, so a request held through
-    // wake-up starts the search there
+    // wake-up starts the search there. A new edge of cal restarts a search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             cal_last <= 1'b0;
