@@ -1,15 +1,15 @@
 # ============================================================================
-# Makefile    Caetone logic model, tone run and tests
+# Makefile    Caetone logic model, Verilog-A model, tone run and tests
 # ============================================================================
 ROOT    := $(CURDIR)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tone wake-edge layout crossings flow code-sweep plots
+.PHONY: all test model tone wake-edge layout crossings flow code-sweep plots
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
-all: cosim layout
+all: cosim layout model
 
 include rtl/build.mk
 
@@ -21,6 +21,18 @@ layout: $(LEAVES:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.spice layout/caetone_layout.py
 	$(PYTHON) layout/caetone_layout.py $*
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+MODEL := build/model/caetone.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/caetone.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -51,7 +63,7 @@ flow:
 # ----------------------------------------------------------------------------
 
 # signoff exits 0 on PASS and OPEN, and non-zero on FAIL or ERROR
-test: cosim layout
+test: cosim layout model
 	$(PYTHON) -m pytest -q tests
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

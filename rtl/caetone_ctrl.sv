@@ -158,7 +158,7 @@ module caetone_ctrl #(
     // ------------------------------------------------------------------------
 
     // kick is high in the first cycle of RUN, so a request held through
-    // wake-up starts the search there
+    // wake-up starts the search there. A new edge of cal restarts a search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             cal_last <= 1'b0;
@@ -181,7 +181,8 @@ module caetone_ctrl #(
                                                        : 10'(FINAL_TARGET) - {1'b0, measured};
 
     // Code 31 has no upper neighbour, so a search that keeps every bit ends
-    // there without the final pair
+    // there without the final pair. fault holds until en falls, so a search
+    // requested after a trip ends at once on the default code.
     always_comb begin
         finish = 1'b0;
         result = trial;
