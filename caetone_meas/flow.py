@@ -16,7 +16,8 @@ VARIANT  = "base"
 CORNERS  = ("slow", "fast")
 CHECKS   = ("setup", "hold")
 
-# Metrics that count violations, by the flow's log that holds them
+# Metrics that count violations, by the flow's log that holds them. The
+# KLayout DRC of the final GDS adds its own count from 6_drc_count.rpt.
 VIOLATIONS = {
     "5_2_route.json": ("detailedroute__route__drc_errors",
                        "detailedroute__antenna__violating__nets",
@@ -55,6 +56,19 @@ def read_metrics(path, names):
             raise FlowReportError(f"{path}: {name} = {value!r} is not a count")
         values[name] = int(value)
     return values
+
+
+def read_count(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowReportError(f"{path}: no such report")
+    try:
+        text = path.read_text(encoding="utf-8").strip()
+    except (OSError, UnicodeDecodeError) as error:
+        raise FlowReportError(f"{path}: cannot be read ({error})") from None
+    if not text.isdigit():
+        raise FlowReportError(f"{path}: {text[:40]!r} is not a count")
+    return int(text)
 
 
 def read_corner_slack(path, corners=CORNERS):
@@ -96,7 +110,7 @@ def flow_figures(work_home):
     logs    = work_home / "logs" / PLATFORM / DESIGN / VARIANT
     reports = work_home / "reports" / PLATFORM / DESIGN / VARIANT
 
-    violations = 0
+    violations = read_count(reports / "6_drc_count.rpt")
     for log, names in VIOLATIONS.items():
         violations += sum(read_metrics(logs / log, names).values())
 

@@ -16,7 +16,7 @@ make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$CAETONE_ROOT/flow/config.mk" \
     WORK_HOME="$WORK_HOME" \
     NUM_CORES="${FLOW_THREADS:-2}" \
-    finish > "$WORK_HOME/flow.log" 2>&1 || {
+    finish drc > "$WORK_HOME/flow.log" 2>&1 || {
     tail -n 40 "$WORK_HOME/flow.log" >&2
     echo "caetone_ctrl.sh: flow failed, see $WORK_HOME/flow.log" >&2
     exit 1

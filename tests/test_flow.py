@@ -39,7 +39,7 @@ fast   hold   -0.0928
 # Helpers
 # ----------------------------------------------------------------------------
 
-def write_run(work_home, route=ROUTE_METRICS, finish=FINISH_METRICS, slack=SLACK_REPORT):
+def write_run(work_home, route=ROUTE_METRICS, finish=FINISH_METRICS, slack=SLACK_REPORT, drc="7\n"):
     logs    = work_home / "logs" / PLATFORM / DESIGN / VARIANT
     reports = work_home / "reports" / PLATFORM / DESIGN / VARIANT
     logs.mkdir(parents=True)
@@ -50,6 +50,8 @@ def write_run(work_home, route=ROUTE_METRICS, finish=FINISH_METRICS, slack=SLACK
         (logs / "6_report.json").write_text(json.dumps(finish))
     if slack is not None:
         (reports / "6_corner_slack.rpt").write_text(slack)
+    if drc is not None:
+        (reports / "6_drc_count.rpt").write_text(drc)
     return work_home
 
 
@@ -64,7 +66,7 @@ def run_cli(work_home):
 
 def test_figures_of_a_known_run(tmp_path):
     figures = flow_figures(write_run(tmp_path))
-    assert figures == {"violations": 10.0, "slack_slow_ns": 0.8504, "slack_fast_ns": -0.0928}
+    assert figures == {"violations": 17.0, "slack_slow_ns": 0.8504, "slack_fast_ns": -0.0928}
 
 
 def test_worst_of_setup_and_hold_in_either_order(tmp_path):
@@ -85,7 +87,7 @@ def test_corners_are_not_swapped(tmp_path):
 def test_command_line_prints_figures(tmp_path):
     result = run_cli(write_run(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["violations = 10.0000", "slack_slow_ns = 0.8504",
+    assert result.stdout.splitlines() == ["violations = 17.0000", "slack_slow_ns = 0.8504",
                                           "slack_fast_ns = -0.0928"]
 
 
@@ -93,7 +95,7 @@ def test_command_line_prints_figures(tmp_path):
 # Missing and garbled reports
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("missing", ["route", "finish", "slack"])
+@pytest.mark.parametrize("missing", ["route", "finish", "slack", "drc"])
 def test_missing_report_fails(tmp_path, missing):
     work_home = write_run(tmp_path, **{missing: None})
     with pytest.raises(FlowReportError, match="no such report"):
@@ -116,6 +118,12 @@ def test_metric_that_is_no_count_fails(tmp_path, value):
     path.write_text(json.dumps({"detailedroute__route__drc_errors": value}))
     with pytest.raises(FlowReportError):
         read_metrics(path, ["detailedroute__route__drc_errors"])
+
+
+@pytest.mark.parametrize("text", ["", "-1\n", "3 violations\n", "2.5\n"])
+def test_garbled_drc_count_fails(tmp_path, text):
+    with pytest.raises(FlowReportError, match="not a count"):
+        flow_figures(write_run(tmp_path, drc=text))
 
 
 def test_garbled_metrics_fail(tmp_path):
