@@ -101,3 +101,5 @@ SWEEP_CODES := 0,8,16,24,31
 code-sweep: cosim layout
 	signoff sim benches/recorded/code_sweep.toml code_sweep --corner typical --samples 0 -j 2 \
 		--at code=$(SWEEP_CODES) 2>&1 | tee build/code_sweep.log || true
+	signoff sim benches/recorded/code_sweep.toml code_sweep --corner slow,slow_hot_low --samples 0 -j 2 \
+		--at code=0 --out build/signoff/code_sweep_ends 2>&1 | tee -a build/code_sweep.log || true
