@@ -8,13 +8,15 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
     inout pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc;
     electrical pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc;
 
-    // tone quadrature states, rectifier, ripple filter, loop filter
-    electrical x, y, vrect, vflt, vint, vc;
+    // tone quadrature states, rectifier, ripple filter, loop filter, comparator
+    electrical x, y, vrect, vflt, vint, vc, square;
 
     // ------------------------------------------------------------ supply and logic
     parameter real vdd            = 1.8      from (0:inf);   // V
     parameter real logic_width    = 0.05     from (0:inf);   // V, width of every logic threshold
     parameter real osc_width      = 1e-3     from (0:inf);   // V, tone swing that switches osc
+    parameter real c_logic        = 20e-15   from [0:inf);   // F, gate load on every logic input
+    parameter real osc_edge       = 1e-9     from (0:inf);   // s, time constant of the osc buffer
 
     // ------------------------------------------------------------ network
     parameter real r1             = 10e3     from (0:inf);   // Ohm, series branch with the amplifier input
@@ -71,7 +73,17 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
 
     analog begin
 
-        // logic inputs
+        // logic inputs. The gate load keeps a driving buffer's output node
+        // from being left with no capacitance, which stalls the time step.
+        I(pd_n)  <+ c_logic * ddt(V(pd_n));
+        I(go)    <+ c_logic * ddt(V(go));
+        I(kick)  <+ c_logic * ddt(V(kick));
+        I(code0) <+ c_logic * ddt(V(code0));
+        I(code1) <+ c_logic * ddt(V(code1));
+        I(code2) <+ c_logic * ddt(V(code2));
+        I(code3) <+ c_logic * ddt(V(code3));
+        I(code4) <+ c_logic * ddt(V(code4));
+
         enabled  = 0.5 * (1 + tanh((V(pd_n) - vdd / 2) / logic_width));
         released = 0.5 * (1 + tanh((V(go) - vdd / 2) / logic_width));
         code     =      0.5 * (1 + tanh((V(code0) - vdd / 2) / logic_width))
@@ -103,10 +115,10 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
         // divider and amplifier
         vctl     = released * V(vint);
         alpha    = 0.5 * (1 + tanh((vctl - vb_div) / (2 * divider_slope)));
-        power    = V(x) * V(x) + V(y) * V(y);
-        envelope = sqrt(power);
+        power    = (V(x) * V(x) + V(y) * V(y)) / (swing_limit * swing_limit);
+        envelope = swing_limit * sqrt(power);
         gain     = enabled * gain_max * (1 - steer_fraction + steer_fraction * alpha)
-                   / (1 + pow(power / (swing_limit * swing_limit), 3));
+                   / (1 + power * power * power);
 
         // envelope law, dA/dt = (K - K_hold) A / (2 R1 C2)
         growth = (gain - gain_hold) / (2 * r1 * cap2);
@@ -146,6 +158,8 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
 
         // outputs
         V(tone) <+ enabled * tone_dc + V(x);
-        V(osc)  <+ vdd * enabled * 0.5 * (1 + tanh(V(x) / osc_width));
+        I(square) <+ 1e-12 * (osc_edge * ddt(V(square)) + V(square)
+                              - vdd * enabled * 0.5 * (1 + tanh(V(x) / osc_width)));
+        V(osc)    <+ V(square);
     end
 endmodule
