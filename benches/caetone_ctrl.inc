@@ -20,7 +20,8 @@ Aosc   [osc_b]                       [osc_d]                               ctrl_
 .model ctrl_in adc_bridge in_low=0.8 in_high=1.0 rise_delay=0.1n fall_delay=0.1n
 
 * ---------------------------------------------------------------- logic
-* d_cosim maps the first node of each list to the top bit of din and dout
+* d_cosim maps the first node of each list to the top bit of din and dout.
+* The count readback stays digital and unbridged here.
 Actrl  [cal_d cin4_d cin3_d cin2_d cin1_d cin0_d load_d osc_d en_d rst_n_d clk_d]
 +      [count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
 +       done_d fault_d code4_d code3_d code2_d code1_d code0_d kick_d go_d pd_n_d]
@@ -32,11 +33,6 @@ Aout   [pd_n_d go_d kick_d done_d fault_d]
 +      [pd_n_b go_b kick_b done_b fault_b]                                 ctrl_out
 Acode_out [code0_d code1_d code2_d code3_d code4_d]
 +      [code0_b code1_b code2_b code3_b code4_b]                           ctrl_out
-
-* The count readback has no port. Its bits are bridged to inner nodes
-* that a deck probes as v(xctrl.count0) to v(xctrl.count8).
-Acount [count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d count8_d]
-+      [count0 count1 count2 count3 count4 count5 count6 count7 count8]    ctrl_out
 
 .model ctrl_out dac_bridge out_low=0 out_high={vhi} out_undef={vhi/2}
 +      t_rise=0.2n t_fall=0.2n

@@ -57,7 +57,7 @@ def synthetic_run(frequency=TONE_HZ, count=COUNT, end_delay=120e-9, duty=0.5):
 
 
 def write_run(path, time, tone, osc, bits):
-    names = ["time", "tone", "osc"] + [f"xctrl.count{bit}" for bit in range(WIDTH)]
+    names = ["time", "tone", "osc"] + [f"count{bit}" for bit in range(WIDTH)]
     columns = np.column_stack([time, tone, osc] + bits)
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
@@ -67,7 +67,7 @@ def write_run(path, time, tone, osc, bits):
 
 def run_cli(path, *extra):
     arguments = [sys.executable, "-m", "caetone_meas", "count", str(path), "--column", "tone",
-                 "--osc", "osc", "--bits", "xctrl.count{}", "--width", str(WIDTH),
+                 "--osc", "osc", "--bits", "count{}", "--width", str(WIDTH),
                  "--periods", str(PERIODS), "--clock", "50n", "--vdd", str(VDD), *extra]
     return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
 
