@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/caetone.sim.osc/spec/osc/typical
 
-.PHONY: all test model tone wake-edge layout crossings
+.PHONY: all test model tone wake-edge layout crossings trim-crossings
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
@@ -81,4 +81,15 @@ crossings: cosim layout
 			signoff sim benches/recorded/crossings.toml $$bench --corner $$corner --samples 0 \
 				2>&1 | tee -a build/crossings.log || true; \
 		done; \
+	done
+
+# Trim at the slowest and the fastest tone. Every line is kept in
+# build/trim_crossings.log, misses too.
+TRIM_CROSSINGS := slow_hot_low fast_cold_high
+
+trim-crossings: cosim layout model
+	rm -f build/trim_crossings.log
+	for corner in $(TRIM_CROSSINGS); do \
+		signoff sim benches/recorded/trim_crossings.toml trim --corner $$corner --samples 0 \
+			2>&1 | tee -a build/trim_crossings.log || true; \
 	done
