@@ -392,11 +392,6 @@ def write_search_deck(path, header, card, wave):
     path.write_text(f"""Caetone trim: full start-up with calibration on the model
 {includes(header, ROOT / "benches" / "caetone_ctrl.inc", COSIM_MODEL, CELL_LIBRARY)}
 
-* The header's gear method stalls at the first step once the model's osc
-* closes the loop through the logic, and it damps the model's quadrature
-* pair, so this deck integrates by the trapezoidal rule.
-.options method=trap
-
 * ---------------------------------------------------------------- supplies
 Vddl   vddl 0 PWL(0 0 1u {{vdd}})
 

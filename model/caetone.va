@@ -15,7 +15,7 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
     parameter real vdd            = 1.8      from (0:inf);   // V
     parameter real logic_width    = 0.05     from (0:inf);   // V, width of every logic threshold
     parameter real osc_width      = 1e-3     from (0:inf);   // V, tone swing that switches osc
-    parameter real c_logic        = 20e-15   from [0:inf);   // F, gate load on every logic input
+    parameter real c_logic        = 0.5e-12  from [0:inf);   // F, gate load on every logic input
     parameter real osc_edge       = 1e-9     from (0:inf);   // s, time constant of the osc buffer
 
     // ------------------------------------------------------------ network
@@ -73,8 +73,9 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
 
     analog begin
 
-        // logic inputs. The gate load keeps a driving buffer's output node
-        // from being left with no capacitance, which stalls the time step.
+        // logic inputs. The gate load is about that of the bank switches and
+        // their drivers. A kit buffer that drove 20 fF here stalled the time
+        // step at its edges and ran the search six times slower.
         I(pd_n)  <+ c_logic * ddt(V(pd_n));
         I(go)    <+ c_logic * ddt(V(go));
         I(kick)  <+ c_logic * ddt(V(kick));
