@@ -5,7 +5,7 @@ ROOT    := $(CURDIR)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test model tone wake-edge layout crossings flow code-sweep plots
+.PHONY: all test model tone wake-edge layout crossings trim-crossings flow code-sweep plots
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
@@ -103,3 +103,15 @@ code-sweep: cosim layout
 		--at code=$(SWEEP_CODES) 2>&1 | tee build/code_sweep.log || true
 	signoff sim benches/recorded/code_sweep.toml code_sweep --corner slow,slow_hot_low --samples 0 -j 2 \
 		--at code=0 --out build/signoff/code_sweep_ends 2>&1 | tee -a build/code_sweep.log || true
+
+# Trim at the slowest and the fastest tone. Every line is kept in
+# build/trim_crossings.log, misses too.
+TRIM_CROSSINGS := slow_hot_low fast_cold_high
+
+trim-crossings: cosim layout model
+	rm -f build/trim_crossings.log
+	for corner in $(TRIM_CROSSINGS); do \
+		signoff sim benches/recorded/trim_crossings.toml trim --corner $$corner --samples 0 \
+			2>&1 | tee -a build/trim_crossings.log || true; \
+	done
+
