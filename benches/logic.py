@@ -303,10 +303,8 @@ CASES = [
     Case("stuck_high", 11.0, stuck="high", preload=25),
     Case("stuck_mid_search", 20.0, stuck="low", stuck_us=30.0, preload=25),
 
-    # Power-down and a host write in a search. Each stay in power-down is
-    # kept to a few microseconds, because the model's decaying tone
-    # underflows after about 12 us there and ngspice stops on its timestep.
-    Case("enable_drop", 20.4, preload=7, restart_us=(50.0, 55.0), drop_us=185.0, stop_us=188.0),
+    # power-down and a host write in a search
+    Case("enable_drop", 20.4, preload=7, restart_us=(50.0, 70.0), drop_us=185.0, stop_us=188.0),
     Case("load_in_search", 9.3, preload=7, load_us=40.0, load_code=26),
 ]
 
