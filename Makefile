@@ -62,11 +62,24 @@ flow:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-# signoff exits 0 on PASS and OPEN, and non-zero on FAIL or ERROR
+# signoff exits 0 on PASS and OPEN, and non-zero on FAIL or ERROR. pytest and
+# every configuration run side by side, so the leaves and the tests fill the
+# cores that the long benches of caetone leave idle. Each writes its own log,
+# printed whole once all have ended.
+TEST_LOGS := build/test-logs
+
 test: cosim layout model
-	$(PYTHON) -m pytest -q tests
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	rm -rf $(TEST_LOGS) && mkdir -p $(TEST_LOGS)
+	@status=0; \
+	$(PYTHON) -m pytest -q tests > $(TEST_LOGS)/pytest.log 2>&1 & pids="$$!"; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(TEST_LOGS)/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $(TEST_LOGS)/*.log; do echo "---- $$log"; cat $$log; done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Recorded runs, outside CI

@@ -373,6 +373,88 @@ at the tone on vrect and 4.3 mV on vctl, which the divider mixed with the
 signal into the second harmonic. The NMOS mirror is now 4 x 4 um and C_p is
 0.5 pF, which leaves 1.5 mV at the tone on vctl at typical (osc at typical, section 7).
 
+3.32 AC fit of the amplifier's lag
+----------------------------------
+
+The trim bench fits the model to an AC run of the loop opened as in
+loop_ac. With the rectifier and the comparator attached at their operating
+point, their class-B inputs sit in the dead zone, where the small-signal
+run sees neither conveyor conduct. The fit then read 3.3 degrees of lag and
+a copy ratio of 0.297, which put the model about 3.7 % below the
+transistors at code 11 (trim at typical). The AC deck now ties i_rect and
+i_cmp to ground through 1 F for AC only, so the copies see a low impedance
+as they do in a period. The fit reads 1.94 degrees (2.70 ns) and 0.250, and
+the model lies 0.34 % below the transistors at typical. The same dead zone
+is why loop_ac reads the tone at 1.94 MHz where osc reads 2.013 MHz. That
+figure is printed and not judged.
+
+3.33 Kit buffers into the model's logic inputs
+----------------------------------------------
+
+The search on the model stopped with "Timestep too small" on vddl's branch,
+or ran for over ten minutes, at code changes 1.5 to 46 us into the run
+(trim at typical and slow, under gear and trap). The kit buffers drove the
+model's inputs with no load. Each logic input of the model now carries
+0.5 pF (c_logic), near the gate load of the bank switches, and osc leaves
+the model through a 1 ns lag. The search deck at slow ran in 28 s instead of
+160 s, with the header's gear method.
+
+3.34 Count readback in the shared logic wrapper
+-----------------------------------------------
+
+Bridging the nine count bits inside the shared logic wrapper stopped the
+trim bench's search deck with "Timestep too small" at 1.53 us on a code
+output bridge, at every corner. The wrapper keeps its released form, and the
+cosim deck places the logic with its count bridges itself. cosim read the
+same 0.38 counts before and after the change.
+
+3.35 Count resolution of the logic bench
+----------------------------------------
+
+With a 10 ns step limit, code 11 read 161 cycles over 16 periods where the
+model's law gives 159.94 (logic bench, case code_11), because the bridge
+sees a tone edge only at the next time step. The bench runs with a 5 ns
+step limit and allows 1.2 cycles for a count and 2.4 cycles between the two
+codes of the final pair. The worst count error over its cases is 0.89 cycles.
+
+3.36 Model card in a copy of the project
+----------------------------------------
+
+The d_cosim model card carries the absolute path of the Verilator library.
+A copy of the project kept the card of the checkout it came from, so a
+patched library would have been hidden from every deck that includes the
+card (drift, trim, cosim and the faults). The card is now rewritten
+whenever its path differs.
+
+3.37 Model in power-down
+------------------------
+
+An early form of the model stopped ngspice with "Timestep too small" about
+12 us after en fell in a search case of the logic bench. The cause was not
+traced. The model with its logic input load (3.33) runs 20 and 25 us of
+power-down in the same case without a fault, and the bench's enable_drop
+case keeps 20 us.
+
+3.38 Code range against the plan
+--------------------------------
+
+Code 0 gives 2.634 MHz at typical, 30.8 % above code 11, where the plan
+expected 39 % (make code-sweep at typical). The extracted wiring at in and
+out, which the banks do not switch, takes the rest. Code 0 still reaches
+2.239 MHz at the slow corner and 2.106 MHz at ss, 1.62 V and 85 C with res
+and cap high, 5 % above 2.000 MHz. Trim at that crossing chose code 2 (design
+review, section 5.3).
+
+3.39 Runt pulse on osc at a code change
+---------------------------------------
+
+In the cosim run at typical, the step from code 16 to code 8 at 12.527 us
+gave a 13 ns high pulse on osc. No clock edge fell inside it, so the logic
+did not see it. A runt that a clock edge does catch falls in the settle
+after the code change and can take the place of one of its two tone edges,
+so a count would then start one period early on a tone that has had one
+period less to settle. The comparator was not changed.
+
 4 Harmonics by stage
 ====================
 
@@ -521,7 +603,8 @@ R_out and R1 are not estimated here.
 
 The sum is about 1.6 % of the amplitude (1 sigma), which the range of
 282 to 318 mV holds at 3.6 sigma. The 8 samples of osc at typical give
-293.3 to 308.6 mV, 1.6 % for 1 sigma (sign-off run).
+292.7 to 307.0 mV in the sign-off run of this release, and gave 293.3 to
+308.6 mV (1.6 % for 1 sigma) with the draws of the previous release.
 
 6 Extraction
 ============
@@ -628,7 +711,8 @@ it says schematic.
 
 The fast corner stays 2.1 dB short of the -44 dBc target, and the thd row
 of the specification holds with 1.9 dB to spare there. The 8 mismatch samples
-read -51.1 to -44.7 dBc, so every sample is inside the target.
+read -51.1 to -44.7 dBc with the draws of the previous release and -49.6 to
+-36.8 dBc with those of this release (section 7.4).
 
 7.2 Wake
 --------
@@ -666,7 +750,46 @@ The amplitude read 303.5, 348.1 and 288.3 mV at typical, slow and fast, and
 rectifier and the copy (3.21, 3.22) and exact DC cancellation (3.20)
 brought it to 297.7, 295.2 and 305.4 mV, inside 300 mV +-3 % at every
 corner, and to 294.7 to 305.9 mV over the samples. The OTA's offset fell
-with its degenerated load (3.24). The sign-off run reads 297.7, 295.5 and 305.3 mV, and 293.3 to 308.6 mV over the samples.
+with its degenerated load (3.24). The sign-off run reads 297.7, 295.5 and 305.3 mV, and 292.7 to 307.0 mV over the samples.
+
+7.4 THD under mismatch
+----------------------
+
+The sign-off run of this release reads -49.6 to -36.8 dBc over the 8
+samples of osc at typical, where the same core read -51.1 to -44.7 dBc in
+the previous release. The draw of each sample follows the order of the
+devices in the netlist, and the logic wrapper ahead of the core gained a
+bridge and a buffer, so every device of the core drew other values. Sample 7
+misses -40 dBc. Its tone DC is 0.50 V instead of 0.62 V, its trough reaches
+0.207 V and its frequency is 2.050 MHz instead of 2.013 MHz. The
+operating point of the same sample with the tone stopped puts the DC
+within 23 mV of typical, so the oscillation itself pulls it down, as the
+sink leaves saturation at the trough and rectifies. 10 uA added into the
+tone on a copy of that run lifted the DC to 0.58 V and THD to -43.1 dBc, and
+the frequency returned to 2.016 MHz. The tone DC is the difference of 210 uA
+from mirror 2 and 150 uA of sink in R2 and the load, and spreads about
+55 mV (1 sigma) over the samples. THD is lowest near 0.60 V and falls off on
+both sides, near the trough by the sink and near the crest by the output
+cascode of mirror 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 30 20
+
+   * - Cause found in the waveforms
+     - Change
+     - THD, typical / slow / fast, and the 8 samples
+     - Result
+   * - Sink out of saturation at the trough in sample 7 (tone DC 0.50 V)
+     - Sink of 14 units instead of 15, tone DC about 90 mV higher
+       (signoff sim of osc at typical, slow and fast with 8 samples)
+     - -43.4 / -42.8 / -40.2, samples -44.4 to -39.5
+     - worse at every corner and one sample misses, reverted
+
+The first attempt shows that moving the DC does not help, because the
+window in which THD holds is about as wide as four sigma of the DC. The
+next step is to make the DC track one current instead of a difference, or to
+close a slow loop on it. The row stands in ``signoff/pending`` as unmet.
 
 8 Open design work
 ==================
@@ -686,5 +809,7 @@ The items below are known and not yet fixed.
   in ``signoff/pending``.
 * Power at typical is 0.817 mW against 0.85 mW, and one mismatch sample
   read 0.856 mW. The row is judged at the nominal typical corner only.
+* THD under mismatch misses -40 dBc in one of 8 samples (section 7.4),
+  because the tone DC spreads about 55 mV.
 * The stretch row drift reads -4.2 % against +-4 %.
 * Wake at the fast corner is 16.7 us against the 10 us aim.

@@ -6,12 +6,15 @@ oscillator makes the tone. Its amplitude is held by a loop of a full-wave
 current rectifier, a five-transistor OTA integrator and an NMOS current
 divider that steers loop current away from the network, so the amplitude is
 set by a 0.9 V reference and a ratio of res_high_po resistors. SystemVerilog
-control logic sequences each enable and keeps the 5-bit capacitor code.
+control logic sequences each enable and searches the 5-bit capacitor code
+by successive approximation against a 20 MHz reference.
 
 This release holds the whole circuit in transistors at the typical, slow and
-fast corners, with the amplifier, rectifier and divider drawn and extracted.
-The Verilog-A model, the code search with its flow and the datasheet come
-later, and every part not built yet stands in `signoff/pending`.
+fast corners, with the amplifier, rectifier and divider drawn and extracted,
+the Verilog-A model of envelope and frequency against code, the search with
+its self-checking bench, reset test and OpenROAD flow, one search step
+co-simulated on transistors, and the datasheet (`doc/datasheet.rst`). What
+is not met stands in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -49,6 +52,9 @@ specification's. Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
+| freq_error | trim.freq_error_pct | -3.5 to 3.5 % | 0.65 | 0.35 | -0.45 | met |
+| model_agreement | trim.model_error_pct | -1.5 to 1.5 % | -0.34 | -0.41 | -0.28 | met |
+| startup_calibrated | trim.startup_us | at most 120 us | 80.7 | 82.8 | 80.2 | met |
 | function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.013 | | | met |
 | amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 297.7 | 295.5 | 305.3 | met |
 | thd | osc.thd_dbc | at most -40 dBc | -46.9 | -51.5 | -41.9 | met |
@@ -60,17 +66,30 @@ specification's. Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and
 | envelope_step | step.overshoot_pct | at most 20 % | 10.5 | 12.1 | 0.02 | met |
 | amp_stability | loop_ac.hf_margin_db | at least 10 dB | 53.5 | 55.8 | 54.2 | met |
 | no_latch | latch.dc_loop_gain | at most 0.5 | 5.6e-11 | 1.1e-10 | 1.1e-10 | met |
+| cosim_step | cosim.count_error | at most 1 count | 0.38 | | | met |
+| logic_bench | logic.failures | 0 | 0 | | | met |
+| logic_reset | logic.unknown_outputs | 0 | 0 | | | met |
+| flow_violations | flow.violations | 0 | 0 | | | met |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.750 | | | met |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.089 | | | met |
 | drift (stretch) | drift.drift_pct | -4 to 4 % | -4.20 | | | missed |
 
-A blank cell is a corner where the row is not judged. Over 8 fixed-seed
-mismatch samples of osc at typical, the amplitude runs from 293.3 to
-308.6 mV (1.6 % for 1 sigma) and THD from -51.1 to -44.7 dBc, so
-amplitude_mismatch and thd_mismatch are met. The stretch
-rows thd_fine and drift are printed as notes. The rows whose parts come
-later (the model, the search, its flow and the one-step co-simulation)
-stand in `signoff/pending`, with THD at three of the four corner crossings
-that `make crossings` recorded outside CI (design review, section 5.2), and
-the run ends SIGNOFF OPEN.
+A blank cell is a corner where the row is not judged. trim fits the model to
+block runs of the transistors at its corner, runs the search on the model
+through d_cosim and runs the transistors at the chosen code (11, 4 and 21 at
+typical, slow and fast). At that code the amplitude reads 297.7, 297.9 and
+301.2 mV and THD -46.9, -49.9 and -42.6 dBc, which the project's rows
+calibrated_amplitude and calibrated_thd hold to the same limits.
+
+Over 8 fixed-seed mismatch samples of osc at typical, the amplitude runs
+from 292.7 to 307.0 mV, so amplitude_mismatch is met, and THD from -49.6 to
+-36.8 dBc, so thd_mismatch is missed in one sample, whose tone DC falls to
+0.50 V (design notes, section 7.4). The same core read -51.1 to -44.7 dBc
+with the draws of the previous release. The row stands in
+`signoff/pending` with THD at the corner crossings that `make crossings`
+and `make trim-crossings` recorded outside CI (design review, sections 5.2
+and 5.3), and the run ends SIGNOFF OPEN. The stretch rows thd_fine and
+drift are printed as notes.
 
 The project's own rows hold the local loops and the drawn leaves. Their
 figures are given below, from the same run and from the runs of
@@ -99,8 +118,9 @@ drawn short in caetone_rect, are caught. The first entry of the regulation
 fault in signoff/caetone.toml is a listed miss, since loop_ac keeps its
 margin with it.
 
-The waveform and spectrum below come from `make tone`, which runs osc at
-typical and generates `doc/tone.png` with caetone_meas/plot.py.
+The waveform and spectrum below come from osc at typical in the same run,
+drawn by `doc/plots.py` (`make plots`), which also draws the datasheet's
+other curves. `make tone` reruns osc at typical alone and redraws it.
 
 ![Tone at typical](doc/tone.png)
 
@@ -129,8 +149,9 @@ labelled on metal 4 in the top cell. The areas are given below.
 The project needs `signoff`, the sign-off command of this machine. It judges
 every row, and only a run whose last line reads SIGNOFF PASS is signed off.
 A run that ends SIGNOFF OPEN has failed only on rows that stand in
-`signoff/pending`. The project also needs ngspice 45 with d_cosim,
-Verilator, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3 with numpy,
+`signoff/pending`. The project also needs ngspice 45 with d_cosim and OSDI,
+Verilator, Icarus Verilog, OpenVAF, Magic, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and Python 3 with numpy,
 scipy, pytest, matplotlib and gdstk.
 
 The make targets are listed below.
@@ -138,14 +159,16 @@ The make targets are listed below.
 | Target | Action |
 |---|---|
 | `make cosim` | builds the Verilator model of the control logic for d_cosim |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model` |
 | `make layout` | draws caetone_amp, caetone_rect and caetone_div into `build/gds` |
 | `make tone` | runs the whole circuit at typical, prints its figures and writes `doc/tone.png` |
 | `make flow` | runs the stock OpenROAD flow on the control logic into `build/flow` and prints its violations and slack |
 | `make plots` | draws the datasheet figures in `doc/` from the sign-off and simulation run folders |
-| `make test` | runs pytest, then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs pytest and `signoff run` on each configuration in `signoff/` side by side, and prints their logs |
 | `make wake-edge` | recorded runs of wake with the bias edge moved, outside CI |
 | `make crossings` | recorded runs of each block's shortest bench at four corner crossings, outside CI |
 | `make code-sweep` | recorded runs of the whole circuit at codes 0, 8, 16, 24 and 31 at typical, outside CI |
+| `make trim-crossings` | recorded runs of trim at the slowest and fastest tone, outside CI |
 
 `python3 sizing/gmid.py sizes` prints the width of each leaf's main device
 from the gm/ID tables in `sizing/tables`, which `python3 sizing/gmid.py tables`
@@ -171,17 +194,20 @@ below.
 | osc | out | squared tone for the counter |
 | vdda, vssa | supply | 1.62 to 1.98 V |
 
+The pins of the control logic are given in the datasheet, section 3.
+
 ## 6 Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each analog leaf, and the core |
 | layout/ | the layout script of the drawn leaves |
-| rtl/ | control logic, its d_cosim wrapper and the rules that build the model |
+| rtl/ | control logic with its search, its d_cosim wrapper and the rules that build the Verilator model |
+| model/ | the Verilog-A model of envelope and frequency against code |
 | flow/ | the OpenROAD flow script of the control logic, its ORFS settings, SDC and Tcl steps |
 | benches/ | ngspice decks of the sign-off benches, the bias feed, the logic wrapper and the recorded runs |
 | caetone_meas/ | measurement of frequency, amplitude, THD, start, wake, overshoot, loop margin and the search count, and the flow's report reader |
 | sizing/ | gm/ID tables from ngspice sweeps of the kit's devices, and the script that makes them |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes, the datasheet figures, their generator `plots.py` and the layout plots |
+| doc/ | datasheet, design review, design notes, the datasheet figures, their generator `plots.py` and the layout plots |
 | tests/ | pytest suites, planted faults and the project's own test inputs |
