@@ -366,7 +366,8 @@ names.
 
 Every enable runs the same sequence, and a calibration adds the search to
 it. The steps are given below for a tone near 2.000 MHz. Times in tone
-periods stretch with the tone, from 1.4 to 2.8 MHz over the code range.
+periods stretch with the tone, which the code range takes from about 1.2 to
+3.1 MHz over the corners (the model's curves in section 5).
 
 .. list-table::
    :header-rows: 1
