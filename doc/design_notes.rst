@@ -786,10 +786,21 @@ cascode of mirror 2.
      - -43.4 / -42.8 / -40.2, samples -44.4 to -39.5
      - worse at every corner and one sample misses, reverted
 
-The first attempt shows that moving the DC does not help, because the
-window in which THD holds is about as wide as four sigma of the DC. The
-next step is to make the DC track one current instead of a difference, or to
-close a slow loop on it. The row stands in ``signoff/pending`` as unmet.
+The attempt shows that moving the DC does not help, because the window in
+which THD holds is about as wide as four sigma of the DC. The spread itself
+comes from the bias chain, estimated from the kit's threshold coefficients
+as in section 5. The sink and the bias of the input share vbn, so an error
+of the reference diode moves both currents alike and the DC only by its
+share of 60 uA. Two groups do not share it. The vbp diode is two
+pfet_01v8_lvt units of 8/2 (13.9 mV um), against the 12 units of the input
+bias, which gives about 2.7 mV of threshold difference, about 2 % of the
+210 uA of mirror 2 and 45 mV of tone DC (1 sigma). The single 4/2 unit that
+feeds the vbp diode from vbn, against the 15 units of the sink, gives about
+1.4 % of 210 uA and 30 mV. Together they give about 54 mV, close to the
+55 mV seen over the samples. A bias chain with more gate area in those two
+places at the same current density, or a regular-threshold PMOS diode with
+its smaller coefficient, is the next attempt. Neither was run in this
+release, and the row stands in ``signoff/pending`` as unmet.
 
 8 Open design work
 ==================
