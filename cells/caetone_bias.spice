@@ -17,9 +17,21 @@ XMrt  vbn   pd_n nref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as
 XMrn  vbn   pd   vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- PMOS gate bias
-XMn1  vbp   vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA
-XMpd_1  vbp   vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA, two of the 8/2 PMOS units that the amplifier copies
-XMpd_2  vbp   vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The feed and the diode set the tone DC, a difference of 210 and 150 uA,
+* through every copy of vbp, so each is drawn at four times the gate area of
+* the units it stands for, in series pairs at the same current density.
+XMn1_1 vbp   vbn  nf1a vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA, one 4/2 unit in 2 by 2
+XMn1_2 nf1a  vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn1_3 vbp   vbn  nf1b vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn1_4 nf1b  vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpd_a1 pda  vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ two 8/2 units in 2 by 4
+XMpd_a2 vbp  vbp  pda  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpd_b1 pdb  vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpd_b2 vbp  vbp  pdb  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpd_c1 pdc  vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpd_c2 vbp  vbp  pdc  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpd_d1 pdd  vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpd_d2 vbp  vbp  pdd  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpt  vbp   pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- mirror 2 cascode bias
