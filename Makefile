@@ -92,19 +92,20 @@ wake-edge: cosim layout
 			--at shift=-0.5u,0,0.5u || true; \
 	done
 
-# Shortest bench of each block, and the whole circuit, at the crossings of
-# process, supply, temperature and passives. Every line is kept in
-# build/crossings.log, misses too.
+# Shortest bench of each block, and the whole circuit's start, envelope step
+# and wake, at the crossings of process, supply, temperature and passives.
+# Every line is kept in build/crossings.log, misses too.
 CROSSINGS        := fast_hot_low slow_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := div reg_ac rect rect_ac preset_ac buffer_ac clamp_ac loop_ac latch osc
+CROSSING_BENCHES := div reg_ac rect rect_ac preset_ac buffer_ac clamp_ac loop_ac latch osc step wake
+comma            := ,
+empty            :=
+space            := $(empty) $(empty)
 
 crossings: cosim layout
 	rm -f build/crossings.log
-	for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			signoff sim benches/recorded/crossings.toml $$bench --corner $$corner --samples 0 \
-				2>&1 | tee -a build/crossings.log || true; \
-		done; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/recorded/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+			--samples 0 -j 4 2>&1 | tee -a build/crossings.log || true; \
 	done
 
 # Whole circuit at a few loaded codes at typical, for frequency against code.

@@ -117,7 +117,7 @@ The analog core (caetone_core) has the pins below.
        lower frequency
    * - tone
      - out
-     - the tone, 300 mV peak around 0.58 to 0.69 V
+     - the tone, 300 mV peak around 0.61 to 0.64 V
    * - osc
      - out
      - squared tone for the counter
@@ -196,105 +196,105 @@ specification's.
    * - Frequency at the default code 11
      - extracted (osc)
      - 1.93 to 2.07 at typical
-     - 2.013
-     - 1.696
-     - 2.400
+     - 2.008
+     - 1.689
+     - 2.393
      - MHz
    * - Code chosen by the search on the model
      - model (trim)
      -
      - 11
      - 4
-     - 21
+     - 20
      -
    * - Frequency error at the chosen code
      - extracted (trim)
      - -3.5 to 3.5
-     - 0.65
-     - 0.35
-     - -0.45
+     - 0.40
+     - -0.13
+     - 1.06
      - %
    * - Model against transistors at the chosen code
      - model and extracted (trim)
      - -1.5 to 1.5
-     - -0.34
-     - -0.41
-     - -0.28
+     - -0.39
+     - -0.37
+     - -0.33
      - %
    * - Settled amplitude at the default code
      - extracted (osc)
      - 282 to 318
-     - 297.7
-     - 295.5
-     - 305.3
+     - 298.0
+     - 296.4
+     - 305.8
      - mV
    * - Settled amplitude at the chosen code
      - extracted (trim)
      - 282 to 318
-     - 297.7
-     - 297.9
-     - 301.2
+     - 298.0
+     - 298.8
+     - 301.8
      - mV
    * - THD at the default code
      - extracted (osc)
      - at most -40
-     - -46.9
-     - -51.5
-     - -41.9
+     - -46.7
+     - -49.1
+     - -42.2
      - dBc
    * - THD at the chosen code
      - extracted (trim)
      - at most -40
-     - -46.9
-     - -49.9
-     - -42.6
+     - -46.7
+     - -47.4
+     - -43.2
      - dBc
    * - Wake-up with a stored code, to 5 % of final amplitude
      - extracted (wake)
      - at most 20
-     - 9.1
-     - 11.3
-     - 17.1
+     - 7.7
+     - 10.0
+     - 16.6
      - us
    * - Start from power-up at the default code
      - extracted (osc)
      - at most 30
-     - 12.2
-     - 11.9
-     - 19.2
+     - 11.5
+     - 8.9
+     - 18.6
      - us
    * - Full start-up including calibration
      - model (trim)
      - at most 120
-     - 80.7
-     - 82.8
-     - 80.2
+     - 80.1
+     - 83.1
+     - 80.4
      - us
    * - Overshoot after a 10 % envelope step
      - extracted (step)
      - at most 20
-     - 10.5
-     - 12.1
-     - 0.02
+     - 7.8
+     - 15.2
+     - 0.13
      - %
    * - Gain margin of the amplifier, network opened
      - extracted (loop_ac)
      - at least 10
-     - 53.5
-     - 55.8
-     - 54.2
+     - 53.4
+     - 55.9
+     - 54.0
      - dB
    * - DC gain of the positive-feedback path
      - extracted (latch)
      - at most 0.5
+     - 0
      - 6e-11
-     - 1e-10
-     - 1e-10
+     - 2e-10
      -
    * - Enabled power of the analog blocks
      - extracted (osc)
      - at most 0.85 at typical
-     - 0.817
+     - 0.810
      -
      -
      - mW
@@ -308,29 +308,29 @@ specification's.
    * - Tone DC level
      - extracted (osc)
      -
+     - 0.61
      - 0.62
-     - 0.58
-     - 0.69
+     - 0.64
      - V
    * - One search step, count against the measured period
      - extracted with the logic (cosim)
      - at most 1 at typical
-     - 0.38
+     - 0.24
      -
      -
      - counts
    * - Frequency drift, -20 to 85 C after a 27 C trim (stretch)
      - extracted (drift)
      - -4 to 4
-     - -4.20
+     - -4.18
      -
      -
      - %
 
 A blank cell is a corner where the row is not judged. Under mismatch, 8
-fixed-seed samples of osc at typical give an amplitude of 292.7 to 307.0 mV
-and a THD of -49.6 to -36.8 dBc, so the amplitude is within its limit in
-every sample and THD misses -40 dBc in one sample (section 8).
+fixed-seed samples of osc at typical give an amplitude of 291.2 to 300.8 mV
+and a THD of -48.1 to -42.4 dBc, so both are within their limits in every
+sample.
 
 The logic's own figures come from the same run. The logic bench counts no
 failure over 17 search cases on the model, the reset test in Icarus finds no
@@ -472,17 +472,13 @@ is listed in ``signoff/pending`` or printed as a stretch row.
    * - Figure
      - Value
      - Note
-   * - THD under mismatch
-     - -36.8 dBc in 1 of 8 samples
-     - The tone DC of that sample falls to 0.50 V, so the output sink
-       leaves saturation at the trough (design notes, 7.4)
    * - THD at the corner crossings
-     - -35.9 to -39.9 dBc
-     - at 1.62 V and 85 C, and at ss with res low (design review, 5.2 and
-       5.3)
+     - -39.4 dBc
+     - at the code that the search picks at ss, 1.62 V and 85 C with res
+       and cap high, where the tone runs at 2.037 MHz (design review, 5.3)
    * - THD, stretch
-     - -46.9 and -41.9 dBc at typical and fast
+     - -46.7, -49.1 and -42.2 dBc at typical, slow and fast
      - against -50 dBc
    * - Frequency drift, stretch
-     - -4.20 %
+     - -4.18 %
      - against +-4 %

@@ -44,7 +44,7 @@ them in the places below.
    * - Default code
      - the code for 2.000 MHz
      - 11. The banks give 0.72 of C1 nominal at code 0 with 2.29 % steps, and
-       the amplifier's phase lifts the tone, so code 11 gives 2.013 MHz (osc
+       the amplifier's phase lifts the tone, so code 11 gives 2.008 MHz (osc
        at typical).
    * - Mirror 2 headroom
      - 0.2 V on each main device
@@ -330,7 +330,7 @@ it at fast, and C_int slewed near 3 mV/us, so every corner needed about 15 us
 to settle. The preset now puts alpha at 0.4, the preset buffer carries
 80 uA with switches wide enough to charge C_int in a 1.0 us hold, and two
 diodes across the degeneration add OTA current only for errors above about
-0.3 V. Wake reads 9.1, 11.3 and 17.1 us at typical, slow and fast (wake in
+0.3 V. Wake reads 7.7, 10.0 and 16.6 us at typical, slow and fast (wake in
 the sign-off run).
 
 3.28 Tone DC window
@@ -438,12 +438,12 @@ case keeps 20 us.
 3.38 Code range against the plan
 --------------------------------
 
-Code 0 gives 2.634 MHz at typical, 30.8 % above code 11, where the plan
+Code 0 gives 2.622 MHz at typical, 30.6 % above code 11, where the plan
 expected 39 % (make code-sweep at typical). The extracted wiring at in and
 out, which the banks do not switch, takes the rest. Code 0 still reaches
-2.239 MHz at the slow corner and 2.106 MHz at ss, 1.62 V and 85 C with res
-and cap high, 5 % above 2.000 MHz. Trim at that crossing chose code 2 (design
-review, section 5.3).
+2.227 MHz at the slow corner and 2.094 MHz at ss, 1.62 V and 85 C with res
+and cap high, 4.7 % above 2.000 MHz. Trim at that crossing chose code 1
+(design review, section 5.3).
 
 3.39 Runt pulse on osc at a code change
 ---------------------------------------
@@ -454,6 +454,18 @@ did not see it. A runt that a clock edge does catch falls in the settle
 after the code change and can take the place of one of its two tone edges,
 so a count would then start one period early on a tone that has had one
 period less to settle. The comparator was not changed.
+
+3.40 Tone DC through the vbp feed
+---------------------------------
+
+The tone DC spread 63 mV (1 sigma) under mismatch and moved from 0.58 V at
+slow to 0.69 V at fast, so one sample in 8 missed the THD limit. Both came
+from the single 4/2 unit that feeds the vbp diode and the two-unit diode
+itself. The single unit matched the 15 sink units poorly, and its drain sat
+at vbp, so its current followed vbp across the corners. The feed and the
+diode are now drawn with four times the gate area as parallel series pairs
+of the same units, and the spread is 39 mV with the DC at 0.61 to 0.64 V
+over the corners (section 7.4).
 
 4 Harmonics by stage
 ====================
@@ -486,7 +498,8 @@ starting point, relative to the signal at each point.
      - -44.8
      - -40.2
 
-The same split of this release is given below, from device currents saved
+The same split of the previous release, before the vbp feed and diode
+changed (section 7.4), is given below, from device currents saved
 on a copy of osc (schematic), each referred to the amplifier's output
 fundamental, in dBc. The sink's share enters the output with the opposite
 sign, so it partly cancels the others.
@@ -603,14 +616,16 @@ R_out and R1 are not estimated here.
 
 The sum is about 1.6 % of the amplitude (1 sigma), which the range of
 282 to 318 mV holds at 3.6 sigma. The 8 samples of osc at typical give
-292.7 to 307.0 mV in the sign-off run of this release, and gave 293.3 to
-308.6 mV (1.6 % for 1 sigma) with the draws of the previous release.
+291.2 to 300.8 mV in the sign-off run of this release. They gave 292.7 to
+307.0 mV before the vbp feed and diode changed (section 7.4), and 293.3 to
+308.6 mV (1.6 % for 1 sigma) with the draws of the release before.
 
 6 Extraction
 ============
 
 The figures of osc on the extracted leaves are compared below with the same
-bench on the schematics, both from this release. The schematic runs carry
+bench on the schematics, both from the previous release, before the vbp
+feed and diode changed (section 7.4). The schematic runs carry
 none of the leaves' own wire loads, which the extraction replaced.
 
 .. list-table::
@@ -709,10 +724,12 @@ it says schematic.
      - -46.9 / -51.5 / -41.9
      - -44 met at typical and slow, missed at fast by 2.1 dB
 
-The fast corner stays 2.1 dB short of the -44 dBc target, and the thd row
-of the specification holds with 1.9 dB to spare there. The 8 mismatch samples
-read -51.1 to -44.7 dBc with the draws of the previous release and -49.6 to
--36.8 dBc with those of this release (section 7.4).
+The fast corner stayed 2.1 dB short of the -44 dBc target, and the thd row
+of the specification held with 1.9 dB to spare there. With the vbp feed and
+diode of section 7.4, THD reads -46.7, -49.1 and -42.2 dBc, so the fast
+corner is 1.8 dB short of the target. The 8 mismatch samples read -51.1 to
+-44.7 dBc two releases back, -49.6 to -36.8 dBc in the previous release and
+-48.1 to -42.4 dBc in this one, each with its own draws (section 7.4).
 
 7.2 Wake
 --------
@@ -740,7 +757,7 @@ read -51.1 to -44.7 dBc with the draws of the previous release and -49.6 to
      - met, near 10 us at typical and slow
 
 The last line is from wake before the rectifier's NMOS mirror and C_p
-changed. The sign-off run reads 9.1, 11.3 and 17.1 us.
+changed. The sign-off run reads 7.7, 10.0 and 16.6 us.
 
 7.3 Amplitude over corners and mismatch
 ---------------------------------------
@@ -755,22 +772,27 @@ with its degenerated load (3.24). The sign-off run reads 297.7, 295.5 and 305.3 
 7.4 THD under mismatch
 ----------------------
 
-The sign-off run of this release reads -49.6 to -36.8 dBc over the 8
-samples of osc at typical, where the same core read -51.1 to -44.7 dBc in
-the previous release. The draw of each sample follows the order of the
-devices in the netlist, and the logic wrapper ahead of the core gained a
+The sign-off run of the previous release read -49.6 to -36.8 dBc over the 8
+samples of osc at typical, where the same core had read -51.1 to -44.7 dBc
+one release before. The draw of each sample follows the order of the
+devices in the netlist, and the logic wrapper ahead of the core had gained a
 bridge and a buffer, so every device of the core drew other values. Sample 7
-misses -40 dBc. Its tone DC is 0.50 V instead of 0.62 V, its trough reaches
-0.207 V and its frequency is 2.050 MHz instead of 2.013 MHz. The
-operating point of the same sample with the tone stopped puts the DC
-within 23 mV of typical, so the oscillation itself pulls it down, as the
-sink leaves saturation at the trough and rectifies. 10 uA added into the
+missed -40 dBc. Its tone DC was 0.50 V instead of 0.62 V, its trough reached
+0.207 V and its frequency was 2.050 MHz instead of 2.013 MHz. The
+operating point of the same sample with the tone stopped put the DC
+within 23 mV of typical, and the oscillation pulled it further down as the
+sink left saturation at the trough. 10 uA added into the
 tone on a copy of that run lifted the DC to 0.58 V and THD to -43.1 dBc, and
 the frequency returned to 2.016 MHz. The tone DC is the difference of 210 uA
-from mirror 2 and 150 uA of sink in R2 and the load, and spreads about
-55 mV (1 sigma) over the samples. THD is lowest near 0.60 V and falls off on
+from mirror 2 and 150 uA of sink in R2 and the load, and it spread 63 mV
+(1 sigma) over those 8 samples. THD is lowest near 0.60 V and falls off on
 both sides, near the trough by the sink and near the crest by the output
 cascode of mirror 2.
+
+The attempts are given below. Attempt 2 adds devices to the bias, which is
+placed ahead of the amplifier in the netlist, so its samples draw other
+values than those of attempt 1. The two are compared on the spread of the
+tone DC and on the worst sample, not sample by sample.
 
 .. list-table::
    :header-rows: 1
@@ -785,42 +807,62 @@ cascode of mirror 2.
        (signoff sim of osc at typical, slow and fast with 8 samples)
      - -43.4 / -42.8 / -40.2, samples -44.4 to -39.5
      - worse at every corner and one sample misses, reverted
+   * - Tone DC spread of 63 mV from the vbp feed and diode, one and two
+       units against the 15 of the sink and the 12 of the input bias
+     - Feed and diode at four times the gate area, each unit replaced by
+       two series pairs in parallel (signoff sim of osc at typical with 8
+       samples, slow and fast, then the sign-off run)
+     - -46.7 / -49.1 / -42.2, samples -48.1 to -42.4
+     - met in every sample, tone DC spread 39 mV
 
-The attempt shows that moving the DC does not help, because the window in
+Attempt 1 shows that moving the DC does not help, because the window in
 which THD holds is about as wide as four sigma of the DC. The spread itself
 comes from the bias chain, estimated from the kit's threshold coefficients
 as in section 5. The sink and the bias of the input share vbn, so an error
 of the reference diode moves both currents alike and the DC only by its
-share of 60 uA. Two groups do not share it. The vbp diode is two
+share of 60 uA. Two groups do not share it. The vbp diode was two
 pfet_01v8_lvt units of 8/2 (13.9 mV um), against the 12 units of the input
 bias, which gives about 2.7 mV of threshold difference, about 2 % of the
 210 uA of mirror 2 and 45 mV of tone DC (1 sigma). The single 4/2 unit that
-feeds the vbp diode from vbn, against the 15 units of the sink, gives about
-1.4 % of 210 uA and 30 mV. Together they give about 54 mV, close to the
-55 mV seen over the samples. A bias chain with more gate area in those two
-places at the same current density, or a regular-threshold PMOS diode with
-its smaller coefficient, is the next attempt. Neither was run in this
-release, and the row stands in ``signoff/pending`` as unmet.
+fed the vbp diode from vbn, against the 15 units of the sink, gives about
+1.4 % of 210 uA and 30 mV. Together they give about 54 mV.
+
+Attempt 2 puts four times the gate area into both places. Each unit of
+the feed and of the diode is now two parallel pairs of units in series, so
+the ratio against the 12 input units and the 15 sink units is kept and
+both are drawn from the same units. The estimate above falls to about
+31 mV, and the 8 samples of the sign-off run spread 39 mV, from 0.568 to
+0.670 V, with the worst THD -42.4 dBc in sample 1 at 0.568 V.
+
+The pairs also remove a corner trend. The drain of the single feed sat at
+vbp, which is 0.77 V at ss, 1.62 V and -20 C and 1.46 V at ff, 1.98 V and
+85 C, so its current followed vbp by channel-length modulation, and the
+input bias read 59.2, 61.7 and 63.8 uA at slow, typical and fast (an
+operating point of the bias alone with the 12 input units at 0.95 V, run
+by hand with the kit's tt, ss and ff models outside the benches). In the series pair the lower device holds 50 to 63 mV and the
+upper one takes the drain, so the input bias reads 60.6, 61.2 and
+61.8 uA. The tone DC at slow, typical and fast moved from 0.58, 0.62 and
+0.69 V to 0.62, 0.61 and 0.64 V (osc), and THD at the four crossings of
+the design review from -36.7 to -40.3 dBc to -40.1 to -42.8 dBc.
 
 8 Open design work
 ==================
 
 The items below are known and not yet fixed.
 
-* THD at the fast corner is 2.1 dB short of the -44 dBc target. Mirror 1
-  and mirror 2 are its largest shares there (section 4), and the Wien
-  network's weak selectivity at twice the tone lifts them into the tone.
+* THD at the fast corner, -42.2 dBc, is 1.8 dB short of the -44 dBc
+  target. Mirror 1 and mirror 2 are its largest shares there (section 4),
+  and the Wien network's weak selectivity at twice the tone lifts them into
+  the tone.
 * The tone DC is a current difference in a poly resistor, so it follows
-  the res corner. At the crossings it runs from 0.48 V (ss, res low) to
-  0.88 V (ff, res high). THD misses -40 dBc at three of the four crossings
-  (design review, crossings). At 1.62 V and 85 C the amplifier's own H2
-  rises to -41 dBc, and at ss with res low the tone DC is 0.48 V. Which
-  device loses its headroom there was not traced. A DC loop on the tone, or
-  a sink that tracks the load resistor, is the next step. The case stands
-  in ``signoff/pending``.
-* Power at typical is 0.817 mW against 0.85 mW, and one mismatch sample
-  read 0.856 mW. The row is judged at the nominal typical corner only.
-* THD under mismatch misses -40 dBc in one of 8 samples (section 7.4),
-  because the tone DC spreads about 55 mV.
-* The stretch row drift reads -4.2 % against +-4 %.
-* Wake at the fast corner is 16.7 us against the 10 us aim.
+  the res corner. At the crossings it runs from 0.51 V (ss, res low) to
+  0.81 V (ff, res high), and THD holds -40 dBc at the default code with
+  0.1 dB to spare at ff, 1.62 V and 85 C (design review, section 5.2). At
+  the code that the search picks at ss, 1.62 V and 85 C, THD reads
+  -39.4 dBc (section 5.3). Which device loses its headroom there was not
+  traced. The case stands in ``signoff/pending``.
+* Power at typical is 0.810 mW against 0.85 mW, and the mismatch samples
+  read 0.789 to 0.836 mW. The row is judged at the nominal typical corner
+  only.
+* The stretch row drift reads -4.18 % against +-4 %.
+* Wake at the fast corner is 16.6 us against the 10 us aim.

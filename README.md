@@ -52,44 +52,43 @@ specification's. Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| freq_error | trim.freq_error_pct | -3.5 to 3.5 % | 0.65 | 0.35 | -0.45 | met |
-| model_agreement | trim.model_error_pct | -1.5 to 1.5 % | -0.34 | -0.41 | -0.28 | met |
-| startup_calibrated | trim.startup_us | at most 120 us | 80.7 | 82.8 | 80.2 | met |
-| function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.013 | | | met |
-| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 297.7 | 295.5 | 305.3 | met |
-| thd | osc.thd_dbc | at most -40 dBc | -46.9 | -51.5 | -41.9 | met |
-| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -46.9 | -51.5 | -41.9 | missed at typical and fast |
-| startup | osc.start_us | at most 30 us | 12.2 | 11.9 | 19.2 | met |
-| power | osc.power_mw | at most 0.85 mW | 0.817 | | | met |
-| wake | wake.wake_us | at most 20 us | 9.1 | 11.3 | 17.1 | met |
+| freq_error | trim.freq_error_pct | -3.5 to 3.5 % | 0.40 | -0.13 | 1.06 | met |
+| model_agreement | trim.model_error_pct | -1.5 to 1.5 % | -0.39 | -0.37 | -0.33 | met |
+| startup_calibrated | trim.startup_us | at most 120 us | 80.1 | 83.1 | 80.4 | met |
+| function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.008 | | | met |
+| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 298.0 | 296.4 | 305.8 | met |
+| thd | osc.thd_dbc | at most -40 dBc | -46.7 | -49.1 | -42.2 | met |
+| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -46.7 | -49.1 | -42.2 | missed at every corner |
+| startup | osc.start_us | at most 30 us | 11.5 | 8.9 | 18.6 | met |
+| power | osc.power_mw | at most 0.85 mW | 0.810 | | | met |
+| wake | wake.wake_us | at most 20 us | 7.7 | 10.0 | 16.6 | met |
 | pd_current | pd.ipd_ua | at most 1 uA | | | 0.399 | met |
-| envelope_step | step.overshoot_pct | at most 20 % | 10.5 | 12.1 | 0.02 | met |
-| amp_stability | loop_ac.hf_margin_db | at least 10 dB | 53.5 | 55.8 | 54.2 | met |
-| no_latch | latch.dc_loop_gain | at most 0.5 | 5.6e-11 | 1.1e-10 | 1.1e-10 | met |
-| cosim_step | cosim.count_error | at most 1 count | 0.38 | | | met |
+| envelope_step | step.overshoot_pct | at most 20 % | 7.8 | 15.2 | 0.13 | met |
+| amp_stability | loop_ac.hf_margin_db | at least 10 dB | 53.4 | 55.9 | 54.0 | met |
+| no_latch | latch.dc_loop_gain | at most 0.5 | 0 | 5.6e-11 | 2.2e-10 | met |
+| cosim_step | cosim.count_error | at most 1 count | 0.24 | | | met |
 | logic_bench | logic.failures | 0 | 0 | | | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | met |
 | flow_violations | flow.violations | 0 | 0 | | | met |
 | flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.750 | | | met |
 | flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.089 | | | met |
-| drift (stretch) | drift.drift_pct | -4 to 4 % | -4.20 | | | missed |
+| drift (stretch) | drift.drift_pct | -4 to 4 % | -4.18 | | | missed |
 
 A blank cell is a corner where the row is not judged. trim fits the model to
 block runs of the transistors at its corner, runs the search on the model
-through d_cosim and runs the transistors at the chosen code (11, 4 and 21 at
-typical, slow and fast). At that code the amplitude reads 297.7, 297.9 and
-301.2 mV and THD -46.9, -49.9 and -42.6 dBc, which the project's rows
+through d_cosim and runs the transistors at the chosen code (11, 4 and 20 at
+typical, slow and fast). At that code the amplitude reads 298.0, 298.8 and
+301.8 mV and THD -46.7, -47.4 and -43.2 dBc, which the project's rows
 calibrated_amplitude and calibrated_thd hold to the same limits.
 
 Over 8 fixed-seed mismatch samples of osc at typical, the amplitude runs
-from 292.7 to 307.0 mV, so amplitude_mismatch is met, and THD from -49.6 to
--36.8 dBc, so thd_mismatch is missed in one sample, whose tone DC falls to
-0.50 V (design notes, section 7.4). The same core read -51.1 to -44.7 dBc
-with the draws of the previous release. The row stands in
-`signoff/pending` with THD at the corner crossings that `make crossings`
-and `make trim-crossings` recorded outside CI (design review, sections 5.2
-and 5.3), and the run ends SIGNOFF OPEN. The stretch rows thd_fine and
-drift are printed as notes.
+from 291.2 to 300.8 mV and THD from -48.1 to -42.4 dBc, so
+amplitude_mismatch and thd_mismatch are met (design notes, section 7.4).
+The run ends SIGNOFF OPEN on one listed miss of the planted faults (below).
+THD at the corner crossings, which `make crossings` and `make
+trim-crossings` recorded outside CI (design review, sections 5.2 and 5.3),
+stands in `signoff/pending`. The stretch rows thd_fine and drift are
+printed as notes.
 
 The project's own rows hold the local loops and the drawn leaves. Their
 figures are given below, from the same run and from the runs of
@@ -99,18 +98,18 @@ signoff/caetone_div.toml, which also check DRC and LVS of each leaf.
 | Row | Configuration | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|---|
 | rect_loop_margin | caetone | rect_ac.pm_deg | at least 45 deg | 48.9 | 62.5 | 48.2 |
-| preset_stability | caetone | preset_ac.pm_deg | at least 45 deg | 106.4 | 116.0 | 98.8 |
-| buffer_stability | caetone | buffer_ac.pm_deg | at least 45 deg | 64.7 | 64.0 | 66.9 |
-| clamp_stability | caetone | clamp_ac.pm_deg | at least 45 deg | 52.7 | 53.3 | 60.3 |
+| preset_stability | caetone | preset_ac.pm_deg | at least 45 deg | 106.4 | 116.4 | 98.9 |
+| buffer_stability | caetone | buffer_ac.pm_deg | at least 45 deg | 64.8 | 63.9 | 67.0 |
+| clamp_stability | caetone | clamp_ac.pm_deg | at least 45 deg | 52.9 | 52.8 | 62.9 |
 | amp_regulation | caetone_amp | reg_ac.pm_deg | at least 45 deg | 74.9 | 80.1 | 74.0 |
 | rect_gain | caetone_rect | rect.gain_err_pct | -2 to 2 % | 0.17 | -0.22 | 0.58 |
 | rout_ratio | caetone_rect | rect.rout_units | 26.73 to 27.27 | 27.00 | 27.00 | 27.00 |
 | dc_into_mid | caetone_div | div.dc_error_pct | at most 10 % | 7.4 | 8.2 | 6.6 |
 
-osc also prints the tone DC (0.62, 0.58 and 0.69 V at typical, slow and
-fast), the amplifier's own H2 (-52.0, -80.3 and -46.2 dBc) and H3 (-59.8,
--57.2 and -58.3 dBc), and the ripple on vctl at the tone (1.49, 1.38 and
-1.67 mV) and at twice the tone (0.79, 0.91 and 0.66 mV). reg_ac prints the
+osc also prints the tone DC (0.61, 0.62 and 0.64 V at typical, slow and
+fast), the amplifier's own H2 (-51.2, -56.7 and -46.1 dBc) and H3 (-64.5,
+-56.8 and -68.3 dBc), and the ripple on vctl at the tone (1.48, 1.40 and
+1.64 mV) and at twice the tone (0.79, 0.93 and 0.66 mV). reg_ac prints the
 amplifier's input impedance at 2 MHz (26, 59 and 32 Ohm). The three leaves'
 configurations end SIGNOFF PASS with no DRC error and an LVS match. Their
 planted faults, a long regulation device in caetone_amp and resistor units
@@ -166,7 +165,7 @@ The make targets are listed below.
 | `make plots` | draws the datasheet figures in `doc/` from the sign-off and simulation run folders |
 | `make test` | runs pytest and `signoff run` on each configuration in `signoff/` side by side, and prints their logs |
 | `make wake-edge` | recorded runs of wake with the bias edge moved, outside CI |
-| `make crossings` | recorded runs of each block's shortest bench at four corner crossings, outside CI |
+| `make crossings` | recorded runs of each block's shortest bench, and of the whole circuit's start, step and wake, at four corner crossings, outside CI |
 | `make code-sweep` | recorded runs of the whole circuit at codes 0, 8, 16, 24 and 31 at typical, outside CI |
 | `make trim-crossings` | recorded runs of trim at the slowest and fastest tone, outside CI |
 
