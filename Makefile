@@ -5,7 +5,7 @@ ROOT    := $(CURDIR)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test model tone wake-edge layout crossings trim-crossings flow code-sweep plots
+.PHONY: all test model tone wake-edge layout crossings trim-crossings flow code-sweep plots mismatch-long
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
@@ -117,6 +117,17 @@ code-sweep: cosim layout
 		--at code=$(SWEEP_CODES) 2>&1 | tee build/code_sweep.log || true
 	signoff sim benches/recorded/code_sweep.toml code_sweep --corner slow,slow_hot_low --samples 0 -j 2 \
 		--at code=0 --out build/signoff/code_sweep_ends 2>&1 | tee -a build/code_sweep.log || true
+
+# Whole circuit under mismatch with more samples than sign-off takes, the
+# tone DC of each sample split by mirror, and the samples at the crossing
+# with res low. Every line is kept in build/mismatch_long.log, misses too.
+mismatch-long: cosim layout
+	signoff sim signoff/caetone.toml osc --corner typical --samples 40 -j 8 \
+		2>&1 | tee build/mismatch_long.log || true
+	$(PYTHON) benches/recorded/dc_shares.py build/signoff/caetone.sim.osc/spec/osc typical \
+		build/dc_shares 2>&1 | tee -a build/mismatch_long.log || true
+	signoff sim benches/recorded/crossings.toml osc --corner slow_passives_low --samples 8 -j 8 \
+		2>&1 | tee -a build/mismatch_long.log || true
 
 # Trim at the slowest and the fastest tone. Every line is kept in
 # build/trim_crossings.log, misses too.

@@ -330,7 +330,8 @@ specification's.
 A blank cell is a corner where the row is not judged. Under mismatch, 8
 fixed-seed samples of osc at typical give an amplitude of 291.2 to 300.8 mV
 and a THD of -48.1 to -42.4 dBc, so both are within their limits in every
-sample.
+sample. A longer run of 40 samples (section 8) puts 2 of them below the THD
+limit.
 
 The logic's own figures come from the same run. The logic bench counts no
 failure over 17 search cases on the model, the reset test in Icarus finds no
@@ -472,10 +473,17 @@ is listed in ``signoff/pending`` or printed as a stretch row.
    * - Figure
      - Value
      - Note
+   * - THD under mismatch, 40 samples
+     - -36.2 dBc in 2 of 40 samples
+     - The tone DC spreads 55 mV, mostly through the ratio of mirror 2, and
+       falls to 0.51 V in the worst sample (design notes, 7.4, make
+       mismatch-long)
    * - THD at the corner crossings
-     - -39.4 dBc
+     - -39.4 dBc, and -35.0 dBc under mismatch
      - at the code that the search picks at ss, 1.62 V and 85 C with res
-       and cap high, where the tone runs at 2.037 MHz (design review, 5.3)
+       and cap high, where the tone runs at 2.037 MHz, and in 4 of 8
+       samples at ss, 1.62 V and -20 C with res and cap low (design review,
+       5.3 and 6)
    * - THD, stretch
      - -46.7, -49.1 and -42.2 dBc at typical, slow and fast
      - against -50 dBc

@@ -458,14 +458,19 @@ period less to settle. The comparator was not changed.
 3.40 Tone DC through the vbp feed
 ---------------------------------
 
-The tone DC spread 63 mV (1 sigma) under mismatch and moved from 0.58 V at
-slow to 0.69 V at fast, so one sample in 8 missed the THD limit. Both came
-from the single 4/2 unit that feeds the vbp diode and the two-unit diode
-itself. The single unit matched the 15 sink units poorly, and its drain sat
-at vbp, so its current followed vbp across the corners. The feed and the
-diode are now drawn with four times the gate area as parallel series pairs
-of the same units, and the spread is 39 mV with the DC at 0.61 to 0.64 V
-over the corners (section 7.4).
+The tone DC moved from 0.58 V at slow to 0.69 V at fast because the
+drain of the single 4/2 unit that feeds the vbp diode sat at vbp, so its
+current followed vbp across the corners. The feed and the diode are now
+drawn as parallel series pairs of the same units, with four times the gate
+area, and the DC is 0.61 to 0.64 V over the corners. Each pair carries
+about 10 % less than the unit it stands for at the same gate voltage,
+because its lower device works at 50 to 63 mV, and the feed's shortfall
+(9.06 to 9.18 uA against 9.98 to 10.36 uA for a single unit over the three
+corners) and the diode's (9.6 to 10.2 %) enter the input bias with
+opposite signs, so the input bias reads 60.6 to 61.8 uA (operating points
+run by hand with the kit's models). The
+change was aimed at the spread under mismatch as well, which it did not
+reduce (section 7.4).
 
 4 Harmonics by stage
 ====================
@@ -813,7 +818,9 @@ tone DC and on the worst sample, not sample by sample.
        two series pairs in parallel (signoff sim of osc at typical with 8
        samples, slow and fast, then the sign-off run)
      - -46.7 / -49.1 / -42.2, samples -48.1 to -42.4
-     - met in every sample, tone DC spread 39 mV
+     - met in every sample of the row, tone DC spread 39 mV. With 40
+       samples the spread is 55 mV and 2 samples miss (-36.2 dBc), so the
+       spread was not reduced. Kept for the corner trend that it removed
 
 Attempt 1 shows that moving the DC does not help, because the window in
 which THD holds is about as wide as four sigma of the DC. The spread itself
@@ -833,6 +840,49 @@ the ratio against the 12 input units and the 15 sink units is kept and
 both are drawn from the same units. The estimate above falls to about
 31 mV, and the 8 samples of the sign-off run spread 39 mV, from 0.568 to
 0.670 V, with the worst THD -42.4 dBc in sample 1 at 0.568 V.
+
+Eight samples cannot tell 39 from 63 mV, so osc was run with 40 samples at
+typical (the commands of ``make mismatch-long``, run by hand). The tone DC
+spreads 55 mV (0.508 to 0.732 V), and THD misses -40 dBc in samples 27 and
+10 (-36.2 dBc at 0.508 V). The estimate was wrong about the cause. The
+operating point of each sample with vctl held at 1.09 V and the code at 11
+(``benches/recorded/dc_shares.py`` on those 40 samples) gives a tone DC
+that follows the oscillating one within 4 mV (1 sigma), so the spread is
+static, and it splits the change of the output's DC current by mirror as
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the tone DC current
+     - 1 sigma, uA
+     - Share of the variance, %
+   * - mirror 2 ratio (2 units of 12/0.5 against 7)
+     - 5.12
+     - 79
+   * - input bias (vbp chain and the 12 units)
+     - 4.65
+     - 28
+   * - mirror 1 and the steering
+     - 1.65
+     - 10
+   * - sink
+     - 3.48
+     - -17
+   * - all, at 10 kOhm per uA
+     - 5.76
+     - 100
+
+The sink and the input bias share vbn and partly cancel, as designed. The
+amplitude loop takes up every gain error of the mirrors in the tone's
+path by moving alpha, which is why vctl and the tone DC correlate (r of
+-0.85 over the 40 samples), but the divider's DC replica keeps alpha out
+of the DC, so the same errors stay in the DC. Mirror 2's short diode is
+the largest term, which attempt 2 did not touch. The next attempt is
+mirror 2 at four times its gate area at the same density (12/0.5 units
+made 24/1), which needs the drawn amplifier and a check of the pole at
+mid, or a loop that holds the tone DC. Neither was run in this release.
+The 40-sample figure stands in ``signoff/pending`` as thd_mismatch_40.
 
 The pairs also remove a corner trend. The drain of the single feed sat at
 vbp, which is 0.77 V at ss, 1.62 V and -20 C and 1.46 V at ff, 1.98 V and
@@ -861,8 +911,13 @@ The items below are known and not yet fixed.
   the code that the search picks at ss, 1.62 V and 85 C, THD reads
   -39.4 dBc (section 5.3). Which device loses its headroom there was not
   traced. The case stands in ``signoff/pending``.
-* Power at typical is 0.810 mW against 0.85 mW, and the mismatch samples
-  read 0.789 to 0.836 mW. The row is judged at the nominal typical corner
-  only.
+* With 40 mismatch samples at typical, THD misses -40 dBc in 2 of them
+  (section 7.4), and with res low at ss, 1.62 V and -20 C in 4 of 8
+  (design review, section 6). The tone DC spreads 55 mV, mostly through
+  the ratio of mirror 2. Both stand in ``signoff/pending``.
+* Power at typical is 0.810 mW against 0.85 mW. The 8 mismatch samples
+  of the sign-off run read 0.789 to 0.836 mW, and the 40 of ``make
+  mismatch-long`` 0.765 to 0.862 mW, so one sample is above 0.85 mW. The
+  row is judged at the nominal typical corner only.
 * The stretch row drift reads -4.18 % against +-4 %.
 * Wake at the fast corner is 16.6 us against the 10 us aim.

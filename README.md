@@ -83,12 +83,14 @@ calibrated_amplitude and calibrated_thd hold to the same limits.
 
 Over 8 fixed-seed mismatch samples of osc at typical, the amplitude runs
 from 291.2 to 300.8 mV and THD from -48.1 to -42.4 dBc, so
-amplitude_mismatch and thd_mismatch are met (design notes, section 7.4).
-The run ends SIGNOFF OPEN on one listed miss of the planted faults (below).
-THD at the corner crossings, which `make crossings` and `make
-trim-crossings` recorded outside CI (design review, sections 5.2 and 5.3),
-stands in `signoff/pending`. The stretch rows thd_fine and drift are
-printed as notes.
+amplitude_mismatch and thd_mismatch are met. With 40 samples (`make
+mismatch-long`, outside CI) THD misses -40 dBc in 2 samples, down to
+-36.2 dBc, because the tone DC spreads 55 mV, mostly through the ratio of
+mirror 2 (design notes, section 7.4). That figure and THD at the corner
+crossings (design review, sections 5.2, 5.3 and 6) stand in
+`signoff/pending`. The run ends SIGNOFF OPEN on one listed miss of the
+planted faults (below). The stretch rows thd_fine and drift are printed as
+notes.
 
 The project's own rows hold the local loops and the drawn leaves. Their
 figures are given below, from the same run and from the runs of
@@ -168,6 +170,7 @@ The make targets are listed below.
 | `make crossings` | recorded runs of each block's shortest bench, and of the whole circuit's start, step and wake, at four corner crossings, outside CI |
 | `make code-sweep` | recorded runs of the whole circuit at codes 0, 8, 16, 24 and 31 at typical, outside CI |
 | `make trim-crossings` | recorded runs of trim at the slowest and fastest tone, outside CI |
+| `make mismatch-long` | recorded runs of osc with 40 mismatch samples at typical and 8 at the crossing with res low, and the tone DC of each sample split by mirror, outside CI |
 
 `python3 sizing/gmid.py sizes` prints the width of each leaf's main device
 from the gm/ID tables in `sizing/tables`, which `python3 sizing/gmid.py tables`
