@@ -17,9 +17,10 @@ XMrt  vbn   pd_n nref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as
 XMrn  vbn   pd   vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- PMOS gate bias
-* The feed and the diode set the tone DC, a difference of 210 and 150 uA,
-* through every copy of vbp, so each is drawn at four times the gate area of
-* the units it stands for, in series pairs at the same current density.
+* The feed's drain sits at vbp, so a single unit followed vbp over the
+* corners and moved the tone DC from 0.58 to 0.69 V. In series pairs the
+* lower device holds about 60 mV. Each pair carries about 10 % less than its
+* unit, and the feed's and the diode's shortfalls cancel in every copy of vbp.
 XMn1_1 vbp   vbn  nf1a vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA, one 4/2 unit in 2 by 2
 XMn1_2 nf1a  vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMn1_3 vbp   vbn  nf1b vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

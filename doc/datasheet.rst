@@ -342,8 +342,9 @@ the fast corner with a 5 % derate.
 5 Typical performance curves
 ============================
 
-Each figure is drawn by ``doc/plots.py`` from the run that its caption
-names.
+Each figure is drawn by ``doc/plots.py`` from the sign-off run of section
+4, or from the recorded run that its caption names, and the run is printed
+under the plot.
 
 .. figure:: tone.png
 

@@ -468,9 +468,18 @@ because its lower device works at 50 to 63 mV, and the feed's shortfall
 (9.06 to 9.18 uA against 9.98 to 10.36 uA for a single unit over the three
 corners) and the diode's (9.6 to 10.2 %) enter the input bias with
 opposite signs, so the input bias reads 60.6 to 61.8 uA (operating points
-run by hand with the kit's models). The
-change was aimed at the spread under mismatch as well, which it did not
-reduce (section 7.4).
+run by hand with the kit's models). The change was aimed at the spread
+under mismatch as well, which it did not reduce (3.41).
+
+3.41 Spread of the tone DC estimated from the bias alone
+--------------------------------------------------------
+
+The spread of the tone DC under mismatch was estimated from the bias chain
+alone, and the vbp feed and diode were enlarged for it. With 40 samples the
+spread stayed at 55 mV. The mirrors in the tone's path carry most of it,
+mirror 2's ratio 79 % of the variance, because the amplitude loop corrects
+their gain errors for the tone but not for its DC (section 7.4). The fix,
+mirror 2 at more gate area or a loop on the tone DC, is not built.
 
 4 Harmonics by stage
 ====================
@@ -772,7 +781,8 @@ The amplitude read 303.5, 348.1 and 288.3 mV at typical, slow and fast, and
 rectifier and the copy (3.21, 3.22) and exact DC cancellation (3.20)
 brought it to 297.7, 295.2 and 305.4 mV, inside 300 mV +-3 % at every
 corner, and to 294.7 to 305.9 mV over the samples. The OTA's offset fell
-with its degenerated load (3.24). The sign-off run reads 297.7, 295.5 and 305.3 mV, and 292.7 to 307.0 mV over the samples.
+with its degenerated load (3.24). The sign-off run reads 298.0, 296.4 and
+305.8 mV, and 291.2 to 300.8 mV over the samples.
 
 7.4 THD under mismatch
 ----------------------
@@ -812,8 +822,9 @@ tone DC and on the worst sample, not sample by sample.
        (signoff sim of osc at typical, slow and fast with 8 samples)
      - -43.4 / -42.8 / -40.2, samples -44.4 to -39.5
      - worse at every corner and one sample misses, reverted
-   * - Tone DC spread of 63 mV from the vbp feed and diode, one and two
-       units against the 15 of the sink and the 12 of the input bias
+   * - Tone DC spread of 63 mV, estimated to come from the vbp feed and
+       diode, one and two units against the 15 of the sink and the 12 of
+       the input bias
      - Feed and diode at four times the gate area, each unit replaced by
        two series pairs in parallel (signoff sim of osc at typical with 8
        samples, slow and fast, then the sign-off run)
@@ -823,9 +834,9 @@ tone DC and on the worst sample, not sample by sample.
        spread was not reduced. Kept for the corner trend that it removed
 
 Attempt 1 shows that moving the DC does not help, because the window in
-which THD holds is about as wide as four sigma of the DC. The spread itself
-comes from the bias chain, estimated from the kit's threshold coefficients
-as in section 5. The sink and the bias of the input share vbn, so an error
+which THD holds is about as wide as four sigma of the DC. The spread was
+then estimated from the kit's threshold coefficients, as in section 5, for
+the bias chain alone. The sink and the bias of the input share vbn, so an error
 of the reference diode moves both currents alike and the DC only by its
 share of 60 uA. Two groups do not share it. The vbp diode was two
 pfet_01v8_lvt units of 8/2 (13.9 mV um), against the 12 units of the input
@@ -849,7 +860,9 @@ operating point of each sample with vctl held at 1.09 V and the code at 11
 (``benches/recorded/dc_shares.py`` on those 40 samples) gives a tone DC
 that follows the oscillating one within 4 mV (1 sigma), so the spread is
 static, and it splits the change of the output's DC current by mirror as
-below.
+below. This does not bear out the reading of sample 7 of the previous
+release above, in which the oscillation itself pulled the DC down. That
+operating point was not repeated with this release's draws.
 
 .. list-table::
    :header-rows: 1
@@ -869,7 +882,7 @@ below.
    * - sink
      - 3.48
      - -17
-   * - all, at 10 kOhm per uA
+   * - all (about 10 mV of tone DC per uA)
      - 5.76
      - 100
 
@@ -889,11 +902,43 @@ vbp, which is 0.77 V at ss, 1.62 V and -20 C and 1.46 V at ff, 1.98 V and
 85 C, so its current followed vbp by channel-length modulation, and the
 input bias read 59.2, 61.7 and 63.8 uA at slow, typical and fast (an
 operating point of the bias alone with the 12 input units at 0.95 V, run
-by hand with the kit's tt, ss and ff models outside the benches). In the series pair the lower device holds 50 to 63 mV and the
-upper one takes the drain, so the input bias reads 60.6, 61.2 and
-61.8 uA. The tone DC at slow, typical and fast moved from 0.58, 0.62 and
+by hand with the kit's tt, ss and ff models outside the benches). In the
+series pair the lower device holds 50 to 63 mV and the upper one takes the
+drain, so the input bias reads 60.6, 61.2 and 61.8 uA. The tone DC at slow, typical and fast moved from 0.58, 0.62 and
 0.69 V to 0.62, 0.61 and 0.64 V (osc), and THD at the four crossings of
 the design review from -36.7 to -40.3 dBc to -40.1 to -42.8 dBc.
+
+7.5 THD at the crossings
+------------------------
+
+The crossings of the design review (sections 5.2 and 5.3) are outside the
+specification's three corners, and their attempts are given below. Each
+figure is from make crossings at the default code, or make trim-crossings
+at the chosen code, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 30 20
+
+   * - Cause found in the waveforms
+     - Change
+     - THD at the four crossings, and at the chosen code at ss, 1.62 V,
+       85 C
+     - Result
+   * - Tone DC following the res corner and vbp (0.48 to 0.88 V), and the
+       amplifier's own H2 at 1.62 V and 85 C (-41 dBc)
+     - vbp feed and diode as series pairs (section 7.4)
+     - -40.1 to -42.8 dBc, from -36.7 to -40.3, and -39.4 dBc at code 1,
+       from -35.9 at code 2
+     - met at the default code, missed by 0.6 dB at the chosen code
+
+Only this attempt is recorded. At code 1 the tone runs at 2.037 MHz, and
+its H2 at code 0 of the same crossing lies 64 degrees from the phase of a
+clipped crest or trough (make code-sweep at that crossing, read from the
+waveform), so it is not a plain loss of headroom at one peak. Its cause
+was not traced further. With mismatch at ss, 1.62 V and -20 C and res low,
+4 of 8 samples miss (design review, section 6). The case stands in
+``signoff/pending`` as crossings_thd.
 
 8 Open design work
 ==================
@@ -921,3 +966,7 @@ The items below are known and not yet fixed.
   row is judged at the nominal typical corner only.
 * The stretch row drift reads -4.18 % against +-4 %.
 * Wake at the fast corner is 16.6 us against the 10 us aim.
+* At the slow corner the tone DC still rises by about 0.5 mV per us in the
+  window that osc measures (0.607 V at 15 us, 0.622 V at 45 us, read from
+  the waveform of the sign-off run), while the amplitude has settled. The
+  slow node behind it was not traced.

@@ -5,8 +5,8 @@
 """Rerun each sample of an osc run folder as an operating point with vctl
 held, and split the change of the tone DC current among the mirrors.
 
-The logic's outputs are replaced by sources after the logic is placed, so
-every device keeps the draw of its sample.
+The logic stays placed and the core's logic pins are driven by sources
+instead, so every device keeps the draw of its sample.
 """
 import glob
 import os
