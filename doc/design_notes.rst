@@ -136,7 +136,7 @@ cuts the ripple eight times. The first R_out of 23 units had been centred
 while this error was present.
 
 3.8 Leakage into the integrator at the fast corner
--------------------------------------------------
+--------------------------------------------------
 
 A short low-threshold PMOS tie on the OTA's diode node leaked 120 nA at the
 fast corner, half the tail, and moved the OTA's balance point from 0.9 to
@@ -224,7 +224,7 @@ Wake at slow fell from 24.9 to 21.3 us and at fast from 19.2 to 18.7 us
 (wake at those corners, R_z then 200 kOhm).
 
 3.18 Step overshoot at the limit
--------------------------------
+--------------------------------
 
 With R_z at 200 kOhm the step overshot 19.9 % at typical (step), at the
 limit. R_z is now 240 kOhm, which gives 16.5 %, at the cost of wake. Wake
