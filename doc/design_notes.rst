@@ -894,8 +894,13 @@ of the DC, so the same errors stay in the DC. Mirror 2's short diode is
 the largest term, which attempt 2 did not touch. The next attempt is
 mirror 2 at four times its gate area at the same density (12/0.5 units
 made 24/1), which needs the drawn amplifier and a check of the pole at
-mid, or a loop that holds the tone DC. Neither was run in this release.
-The 40-sample figure stands in ``signoff/pending`` as thd_mismatch_40.
+mid, or a loop that holds the tone DC. Neither was built in this release.
+An operating point of the same 40 samples with the schematic amplifier,
+run by hand, gives a spread of 50.2 mV as drawn and 37.9 mV with mirror 2
+at 24/1, and moves the nominal DC by -15 mV. Mirror 2 alone would then put
+the low tail near 0.47 V at three sigma, so the loop on the tone DC is the
+stronger next step. The 40-sample figure stands in ``signoff/pending`` as
+thd_mismatch_40.
 
 The pairs also remove a corner trend. The drain of the single feed sat at
 vbp, which is 0.77 V at ss, 1.62 V and -20 C and 1.46 V at ff, 1.98 V and
