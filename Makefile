@@ -96,7 +96,7 @@ wake-edge: cosim layout
 # and wake, at the crossings of process, supply, temperature and passives.
 # Every line is kept in build/crossings.log, misses too.
 CROSSINGS        := fast_hot_low slow_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := div reg_ac rect rect_ac preset_ac buffer_ac clamp_ac loop_ac latch osc step wake
+CROSSING_BENCHES := div reg_ac rect rect_ac preset_ac buffer_ac clamp_ac dcloop_ac loop_ac latch osc step wake
 comma            := ,
 empty            :=
 space            := $(empty) $(empty)

@@ -56,7 +56,7 @@ set wr_vecnames
 set wr_singlescale
 save tone v(xcore.vctl) v(xcore.vrect) c0 c1 c2 c3 c4 pd_n go
 tran 2n 45u 0 2n
-wrdata wake.txt tone v(xcore.vctl) v(xcore.vrect)
+wrdata wake.txt tone v(xcore.vctl) v(xcore.vrect) go
 quit
 .endc
 .end

@@ -10,7 +10,7 @@ from .amp import amplifier_harmonics
 from .count import count_figures
 from .loop import hf_margin_db
 from .ripple import ripple_peaks
-from .tone import measure_tone, overshoot_pct, wake_time
+from .tone import measure_tone, overshoot_pct, start_pct, wake_time
 from .waveform import MeasurementError, read_waveform
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -50,6 +50,8 @@ def build_parser():
     wake = add("wake", "time to reach 95 percent of the final amplitude")
     wake.add_argument("--t0", type=seconds, required=True, help="wake-up reference")
     wake.add_argument("--settle", type=seconds, help="settled cycles begin here (default: the last 20 cycles)")
+    wake.add_argument("--go", help="vector of go, which adds start_pct: the first cycles after its "
+                                   "rising edge against the settled amplitude")
 
     ripple = add("ripple", "ripple at the tone frequency and twice it, in mV peak")
     ripple.add_argument("--reference", required=True, help="vector of the tone that sets the frequency")
@@ -100,7 +102,10 @@ def measure(arguments):
                              arguments.periods, arguments.clock, falling=not arguments.rising)
     if arguments.command == "step":
         return {"overshoot_pct": overshoot_pct(time, values, arguments.t_up, arguments.t_down)}
-    return {"wake_us": wake_time(time, values, arguments.t0, arguments.settle) * 1e6}
+    figures = {"wake_us": wake_time(time, values, arguments.t0, arguments.settle) * 1e6}
+    if arguments.go is not None:
+        figures["start_pct"] = start_pct(time, values, waveform.vector(arguments.go), arguments.settle)
+    return figures
 
 
 def main(argv=None):

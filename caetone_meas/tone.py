@@ -20,6 +20,9 @@ HYSTERESIS        = 0.1
 SWING_FLOOR_V     = 1e-6
 PERIOD_TOLERANCE  = 0.2
 START_FRACTION    = 0.95
+START_SWINGS      = 3
+START_PERIODS     = 3
+LOGIC_SWING_V     = 0.5
 STEP_SHARE        = 0.25
 STEP_MIN_CHANGE   = 0.01
 MAX_GRID          = 5_000_000
@@ -251,3 +254,63 @@ def measure_tone(time, values, t0, settle=None, partial=False):
 
 def wake_time(time, values, t0, settle=None):
     return Tone(time, values, settle).settle_time(t0)
+
+
+# ---------------------------------------------------------------- landing of the start
+def rising_edge(time, values):
+    """Time of the first rising pass of a logic signal through half its swing."""
+    time, values = check_signal(time, values)
+    low, high = float(values.min()), float(values.max())
+    if high - low < LOGIC_SWING_V:
+        raise MeasurementError(f"go never rises (swing {high - low:.3g} V)")
+    level = 0.5 * (low + high)
+    above = values >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        raise MeasurementError("go never rises")
+    index = int(rises[0])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def turning_points(values, hysteresis):
+    """Indices of alternate maxima and minima, each of which the signal
+    leaves by more than hysteresis. The first sample never counts, since the
+    signal may still be moving there."""
+    turns = []
+    high = low = 0
+    rising = None
+    for index in range(1, values.size):
+        if values[index] > values[high]:
+            high = index
+        if values[index] < values[low]:
+            low = index
+        if rising is not False and values[high] - values[index] > hysteresis:
+            turns.append(high)
+            rising, low = False, index
+        elif rising is not True and values[index] - values[low] > hysteresis:
+            turns.append(low)
+            rising, high = True, index
+    return [turn for turn in turns if turn > 0]
+
+
+def start_pct(time, values, go, settle=None):
+    """Amplitude of the first cycles after the rising edge of go, as a
+    percentage of the settled amplitude: the mean of the first three
+    half-swings (peak to trough) after the edge, halved."""
+    tone = Tone(time, values, settle)
+    time, values = check_signal(time, values)
+    edge = rising_edge(time, go)
+    final = tone.amplitude
+
+    # Raw samples, not the spline, because the spline overshoots at the
+    # kick's edge.
+    inside = (time >= edge) & (time <= edge + START_PERIODS * tone.period)
+    window = values[inside]
+    turns = turning_points(window, HYSTERESIS * final)
+    if len(turns) < START_SWINGS + 1:
+        raise MeasurementError(
+            f"{len(turns)} turning points of the tone within {START_PERIODS} periods after go "
+            f"at {edge:.6g} s, {START_SWINGS + 1} needed")
+    swings = np.abs(np.diff(window[turns[:START_SWINGS + 1]]))
+    return float(100 * 0.5 * np.mean(swings) / final)

@@ -9,6 +9,8 @@ Xwien  tone in c0 c1 c2 c3 c4 kick vdda vssa caetone_wien
 Xrect  i_rect i_rect vrect vbp vbn pd_n vdda vssa caetone_rect
 Xinteg vrect vref vctl vpre go vbn pd_n vdda vssa caetone_integ
 Xcmp   i_cmp osc vbp vbn pd_n vdda vssa caetone_cmp
+Xdcl   tone vref mid vtgt vtr go vbp vbn pd_n vdda vssa caetone_dcloop
+Xhold  tone vtgt vtr go vbp vbn pd_n vdda vssa caetone_hold
 
 * ---------------------------------------------------------------- estimated wire loads
 Cw1 tone  vssa 100f
@@ -16,4 +18,6 @@ Cw2 in    vssa 50f
 Cw3 mid   vssa 30f
 Cw4 vctl  vssa 20f
 Cw5 vrect vssa 20f
+Cw6 vtr   vssa 20f
+Cw7 vtgt  vssa 10f
 .ends caetone_core

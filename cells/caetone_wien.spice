@@ -29,8 +29,8 @@ XPs4  s4 c4n in vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=1 ad=37.12 as=3
 * ---------------------------------------------------------------- shunt branch
 * C2 equals C1 at every code once the 1 pF load, the kick capacitor and the
 * estimated wiring at out are counted.
-XR2   out   vssa  vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=53.23                 $ 12.5 kOhm, 10 kOhm with the 50 kOhm load
-XC2   out   vssa  sky130_fd_pr__cap_mim_m3_1 w=38.97 l=38.97                  $ 3.06 pF
+XR2   out   vssa  vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=53.57                 $ 12.58 kOhm, 10 kOhm with the 50 kOhm load and the 2 MOhm DC sense
+XC2   out   vssa  sky130_fd_pr__cap_mim_m3_1 w=38.68 l=38.68                  $ 3.01 pF, 0.05 pF less for the DC sense resistor at out
 XC2b0 out   t0    sky130_fd_pr__cap_mim_m3_1 w=9.42  l=9.42
 XC2b1 out   t1    sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
 XC2b2 out   t2    sky130_fd_pr__cap_mim_m3_1 w=18.99 l=18.99

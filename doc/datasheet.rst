@@ -16,6 +16,9 @@ maintaining amplifier. The amplitude is held by a loop of a full-wave current
 rectifier, a five-transistor OTA integrator and an NMOS current divider that
 steers loop current away from the network. It is therefore set by the
 0.9 V reference and a ratio of res_high_po resistors, not by a transistor.
+A slow loop holds the tone's DC at 20/29 of the same reference by a trim
+current into mirror 2, and a follower clamps the tone to that level while
+the bias settles, so the kick alone sets where the start lands.
 The frequency is trimmed by a 5-bit code of two binary cap_mim_m3_1 banks.
 The control logic sequences each enable and searches the code by
 successive approximation against a 20 MHz reference.
@@ -23,8 +26,9 @@ successive approximation against a 20 MHz reference.
 2 Block diagram
 ===============
 
-The analog core has six blocks and a comparator, and the logic runs from
-the reference clock.
+The analog core has six blocks, a comparator, the tone DC loop and its
+hold, and the logic runs from the reference clock. The DC loop and the
+hold sit on the tone and on mid and are left out of the drawing below.
 
 ::
 
@@ -80,6 +84,14 @@ The blocks are listed below.
    * - caetone_cmp
      - current comparator on a copy of the series-branch current
      - schematic with wire loads
+   * - caetone_dcloop
+     - target tap of vref, sense of the tone's DC, current-mirror OTA on
+       C_dc, one PMOS trim unit into mid and its fixed pull
+     - schematic with wire loads
+   * - caetone_hold
+     - follower on the tone while go is low, trim set from its current,
+       preset timer from pd_n
+     - schematic with wire loads
    * - caetone_ctrl
      - sequencer, kept code register, search with watchdog
      - SystemVerilog, through d_cosim
@@ -117,7 +129,7 @@ The analog core (caetone_core) has the pins below.
        lower frequency
    * - tone
      - out
-     - the tone, 300 mV peak around 0.61 to 0.64 V
+     - the tone, 300 mV peak around 0.62 V
    * - osc
      - out
      - squared tone for the counter
@@ -196,9 +208,9 @@ specification's.
    * - Frequency at the default code 11
      - extracted (osc)
      - 1.93 to 2.07 at typical
-     - 2.008
-     - 1.689
-     - 2.393
+     - 2.002
+     - 1.684
+     - 2.389
      - MHz
    * - Code chosen by the search on the model
      - model (trim)
@@ -210,72 +222,72 @@ specification's.
    * - Frequency error at the chosen code
      - extracted (trim)
      - -3.5 to 3.5
-     - 0.40
-     - -0.13
-     - 1.06
+     - 0.08
+     - -0.43
+     - 0.88
      - %
    * - Model against transistors at the chosen code
      - model and extracted (trim)
      - -1.5 to 1.5
-     - -0.39
-     - -0.37
-     - -0.33
+     - -0.00
+     - 0.08
+     - -0.03
      - %
    * - Settled amplitude at the default code
      - extracted (osc)
      - 282 to 318
-     - 298.0
-     - 296.4
-     - 305.8
+     - 297.9
+     - 296.2
+     - 305.3
      - mV
    * - Settled amplitude at the chosen code
      - extracted (trim)
      - 282 to 318
-     - 298.0
-     - 298.8
-     - 301.8
+     - 297.9
+     - 299.0
+     - 301.3
      - mV
    * - THD at the default code
      - extracted (osc)
      - at most -40
-     - -46.7
-     - -49.1
-     - -42.2
+     - -47.0
+     - -49.6
+     - -42.7
      - dBc
    * - THD at the chosen code
      - extracted (trim)
      - at most -40
-     - -46.7
-     - -47.4
-     - -43.2
+     - -47.0
+     - -48.2
+     - -43.6
      - dBc
    * - Wake-up with a stored code, to 5 % of final amplitude
      - extracted (wake)
      - at most 20
-     - 7.7
-     - 10.0
-     - 16.6
+     - 8.9
+     - 11.0
+     - 16.8
      - us
    * - Start from power-up at the default code
      - extracted (osc)
      - at most 30
-     - 11.5
-     - 8.9
-     - 18.6
+     - 10.9
+     - 15.3
+     - 17.1
      - us
    * - Full start-up including calibration
      - model (trim)
      - at most 120
      - 80.1
-     - 83.1
-     - 80.4
+     - 83.0
+     - 80.3
      - us
    * - Overshoot after a 10 % envelope step
      - extracted (step)
      - at most 20
-     - 7.8
-     - 15.2
-     - 0.13
+     - 4.6
+     - 19.7
+     - 5.9
      - %
    * - Gain margin of the amplifier, network opened
      - extracted (loop_ac)
@@ -294,44 +306,58 @@ specification's.
    * - Enabled power of the analog blocks
      - extracted (osc)
      - at most 0.85 at typical
-     - 0.810
+     - 0.821
      -
      -
-     - mW
+     -
    * - Power-down current of the analog blocks
      - extracted (pd)
      - at most 1 at fast
      -
      -
-     - 0.40
-     - uA
+     -
+     -
    * - Tone DC level
      - extracted (osc)
-     -
+     - 0.605 to 0.635 (project row)
      - 0.61
-     - 0.62
-     - 0.64
-     - V
+     - 0.618
+     - 0.618
+     - 0.628
    * - One search step, count against the measured period
      - extracted with the logic (cosim)
      - at most 1 at typical
-     - 0.24
+     - 0.64
      -
      -
-     - counts
+     -
+   * - Phase margin of the tone DC loop
+     - extracted (dcloop_ac)
+     - at least 60 (project row)
+     - 68.6
+     - 62.9
+     - 70.8
+     - deg
+   * - Start landing after go, against the settled amplitude
+     - extracted (wake)
+     -
+     - 56
+     - 40
+     - 77
+     - %
    * - Frequency drift, -20 to 85 C after a 27 C trim (stretch)
      - extracted (drift)
      - -4 to 4
-     - -4.18
+     - -3.99
      -
      -
-     - %
+     -
 
 A blank cell is a corner where the row is not judged. Under mismatch, 8
-fixed-seed samples of osc at typical give an amplitude of 291.2 to 300.8 mV
-and a THD of -48.1 to -42.4 dBc, so both are within their limits in every
-sample. A longer run of 40 samples (section 8) puts 2 of them below the THD
-limit.
+fixed-seed samples of osc at typical give an amplitude of 291.4 to 300.4 mV,
+a THD of -50.2 to -43.5 dBc and a tone DC of 0.615 to 0.620 V, so every
+sample is within its limits. A longer run of 40 samples (make
+mismatch-long) gives -51.5 to -41.6 dBc and 0.615 to 0.627 V.
 
 The logic's own figures come from the same run. The logic bench counts no
 failure over 17 search cases on the model, the reset test in Icarus finds no
@@ -357,7 +383,9 @@ under the plot.
 .. figure:: freq_code.png
 
    Frequency against code on the model at the three corners (trim) and on
-   transistors at typical (make code-sweep).
+   transistors at typical (make code-sweep). This figure is from the
+   previous release, before the tone DC loop, since make code-sweep was
+   not rerun.
 
 .. figure:: step.png
 
@@ -474,20 +502,28 @@ is listed in ``signoff/pending`` or printed as a stretch row.
    * - Figure
      - Value
      - Note
-   * - THD under mismatch, 40 samples
-     - -36.2 dBc in 2 of 40 samples
-     - The tone DC spreads 55 mV, mostly through the ratio of mirror 2, and
-       falls to 0.51 V in the worst sample (design notes, 7.4, make
-       mismatch-long)
    * - THD at the corner crossings
-     - -39.4 dBc, and -35.0 dBc under mismatch
-     - at the code that the search picks at ss, 1.62 V and 85 C with res
-       and cap high, where the tone runs at 2.037 MHz, and in 4 of 8
-       samples at ss, 1.62 V and -20 C with res and cap low (design review,
-       5.3 and 6)
+     - -37.1 dBc
+     - at ff, 1.62 V and 85 C with res and cap low, where the tone DC of
+       0.63 V is too high for the amplifier's headroom (design notes, 7.5)
+   * - Tone DC under mismatch at a crossing
+     - 0.590 to 0.632 V
+     - 8 samples at ss, 1.62 V and -20 C with res low, against 0.62 V
+       +-15 mV
+   * - Tone DC loop at the crossings
+     - 13.6 kHz and 58.0 degrees
+     - crossover with res low and margin with res high, against 20 kHz and
+       60 degrees
+   * - Envelope step at the crossings
+     - 36.2 and 34.7 %
+     - at the two hot crossings at 1.62 V, because the DC target follows the
+       vref step
+   * - Start landing and wake
+     - 40 to 77 %, 16.8 us
+     - against +-15 % of the settled amplitude and a 12 us aim
+   * - Power under mismatch
+     - 0.787 to 0.852 mW
+     - 40 samples at typical, against 0.85 mW in every sample
    * - THD, stretch
-     - -46.7, -49.1 and -42.2 dBc at typical, slow and fast
+     - -47.0, -49.6 and -42.7 dBc at typical, slow and fast
      - against -50 dBc
-   * - Frequency drift, stretch
-     - -4.18 %
-     - against +-4 %

@@ -481,6 +481,91 @@ mirror 2's ratio 79 % of the variance, because the amplitude loop corrects
 their gain errors for the tone but not for its DC (section 7.4). The fix,
 mirror 2 at more gate area or a loop on the tone DC, is not built.
 
+3.42 Tone DC loop against mirror 2's current
+--------------------------------------------
+
+The first trim took its current out of mirror 2's diode, with the sink cut
+from 15 to 12 units so that 8 uA of trim centred the DC. Mirror 2 then
+carried 52 uA instead of 60 uA, so the tone modulated it by 0.40 instead of
+0.35, and the amplifier's own H2 rose from -51.2 to -49.7 dBc and THD from
+-46.7 to -44.7 dBc at typical (osc at typical, schematic core with the
+extracted leaves). The trim is now one PMOS unit into mid, balanced at its
+preset by a fixed pull of about 5 uA, so mirror 2 keeps 60 uA and the sink
+its 15 units. The balance costs about 9 uW.
+
+3.43 Offset of the DC loop's OTA
+--------------------------------
+
+The first OTA mirrored each side 1:8 from an 8/8 diode into a 2/16 copy,
+and the tone DC settled 17 mV above the target (osc at typical). A copy of
+another size falls in another model bin of the kit. With every mirror made
+of one 2/8 unit the offset fell to -4.9, -2.5 and -7.8 mV at typical, slow
+and fast (operating points of the core with go high, run by hand). The
+inverting 1:1 PMOS mirror has its drain at the NMOS diode, about 1 V below
+its own diode, and its current read 1.75 % high. With every diode and copy
+made of stacks of two units the offsets are -2.4, -1.3 and -3.9 mV. The
+rest is the 1:8 NMOS step, four units in series against stacks of two,
+which reads 6 % high. The body effect of its upper units is the likely
+cause, and it was not split further. The pair's
+tail is common, so the tail mismatch of a split-tail pair does not enter.
+
+3.44 Slew of the DC loop and the trim preset
+--------------------------------------------
+
+The OTA's output is an eighth of a 90 nA side, so C_dc slews at a few mV
+per microsecond and a large DC error takes tens of microseconds. With the
+first preset, a switch from vbp that was too weak at the slow corner, the
+trim gate was still 0.27 V above vbp at go and the tone DC sat at 0.78 V
+for 10 us and 0.70 V at the end of osc at slow (THD -40.6 dBc). The loop is
+now meant for small errors only, and the hold sets the trim before go
+(3.46).
+
+3.45 Crossover of the DC loop
+-----------------------------
+
+With C_dc of 4 pF the loop crossed at 14 to 19 kHz (dcloop_ac), because the
+trim gives 38 to 46 uS at 4.3 to 5.3 uA, not the 60 uS of the first
+estimate, and the sense pole sits at 117 kHz with the resistor's sidewall.
+C_dc of 2.2 pF gives 23 to 31 kHz with 63 to 71 degrees.
+
+3.46 Hold of the tone before go
+-------------------------------
+
+While pd_n is high and go is low a current-mirror OTA follows vtgt onto the
+tone, with about 0.3 mS at the tone and +-40 uA, and a quarter-size copy of
+its output current sets the trim gate. An RC from pd_n keeps the trim gate
+at vbp for the first 0.7 to 1.1 us, because the amplifier input charges C1
+at up to 50 uA as the bias comes up, more than the follower holds. go
+releases the follower through one gate, in the same edge as the kick. With
+one 8/1 unit a side and four units to the tone, the tone rang after the
+input step and the trim rang with it. At minimum length the hold's control
+gates leaked 0.1 uA in power-down at the fast corner, so they are 0.5 um
+long. Just before go the follower carries 0.12, 0.45 and 0.02 uA at
+typical, slow and fast, and -1.22 to +0.65 uA over four mismatch samples at
+typical (a copy of wake with the follower's current read, the samples run
+before the control gates were lengthened). A 5 uA step into the held tone
+is taken up by the follower in 50 ns and handed to the trim in 0.15 to
+0.2 us with no overshoot.
+
+3.47 Target tap at power-up
+---------------------------
+
+The target divider is 14 MOhm, and the OTA pair's gate capacitance kicks
+vtgt as its tail node comes up. At power-up vtgt read 0.644 V at 1.5 us and
+decayed to 0.620 V with a time constant near 7 us (osc at typical). The tap
+carries 2 pF, and the divider stays on in power-down.
+
+3.48 Start with the long mirror 1 fault
+---------------------------------------
+
+With the planted fault that draws mirror 1 8 um wide, osc ran without a
+figure in the sign-off run. The tone decayed after the kick while vctl
+climbed from 1.11 to 1.35 V over 45 us, so no settled cycle was left to
+measure. Before the hold, the network's DC ringing gave the start a larger
+amplitude to grow from, and the same slip moved the frequency out of its
+row. The nominal circuit starts at every corner, crossing and sample run.
+The fault stands in ``signoff/pending`` as a listed miss.
+
 4 Harmonics by stage
 ====================
 
@@ -899,8 +984,18 @@ An operating point of the same 40 samples with the schematic amplifier,
 run by hand, gives a spread of 50.2 mV as drawn and 37.9 mV with mirror 2
 at 24/1, and moves the nominal DC by -15 mV. Mirror 2 alone would then put
 the low tail near 0.47 V at three sigma, so the loop on the tone DC is the
-stronger next step. The 40-sample figure stands in ``signoff/pending`` as
-thd_mismatch_40.
+stronger next step.
+
+Attempt 3 is the loop on the tone DC (sections 3.42 to 3.47). With the
+same commands of ``make mismatch-long`` on the core with the DC loop and
+the hold, the 40 samples at typical read a tone DC of 0.615 to 0.627 V
+(2.5 mV, 1 sigma) and THD of -51.5 to -41.6 dBc, so every sample meets
+-40 dBc and thd_mismatch_40 is closed. The samples' draws differ from those
+of attempt 2, since two leaves were added to the netlist. The same run
+reads an amplitude of 289.6 to 305.6 mV and a power of 0.787 to 0.852 mW.
+``benches/recorded/dc_shares.py`` on these samples gives a tone DC spread
+of 1.8 mV with vctl held, and each mirror's share is now taken up by the
+trim, so its shares no longer sum to the DC's variance.
 
 The pairs also remove a corner trend. The drain of the single feed sat at
 vbp, which is 0.77 V at ss, 1.62 V and -20 C and 1.46 V at ff, 1.98 V and
@@ -936,8 +1031,24 @@ at the chosen code, on the extracted core.
      - -40.1 to -42.8 dBc, from -36.7 to -40.3, and -39.4 dBc at code 1,
        from -35.9 at code 2
      - met at the default code, missed by 0.6 dB at the chosen code
+   * - Tone DC spread under mismatch and over the res corner
+     - Tone DC loop at 0.62 V with the hold (section 7.4)
+     - -37.1, -44.1, -42.5 and -45.5 dBc at ff 1.62 V 85 C, ss 1.62 V
+       85 C, ss passives low and ff passives high, at a DC of 0.620 to
+       0.630 V. Chosen code not rerun
+     - better at three crossings and under mismatch, worse by 3 dB at ff,
+       1.62 V and 85 C
 
-Only this attempt is recorded. At code 1 the tone runs at 2.037 MHz, and
+At ff, 1.62 V and 85 C the DC was 0.59 V before the loop, and the loop
+lifts it to 0.63 V, where the amplifier's own H2 rises from -44.6 to
+-41.3 dBc. With the target tap moved up the divider by one and two pieces
+on a copy of the cell, osc at that crossing read -39.2 dBc at a DC of
+0.609 V and -41.2 dBc at 0.589 V, about 1 dB for every 10 mV. The target
+stays at 0.62 V in this release, because a lower one was not run at the
+other crossings or under mismatch. With mismatch at ss, 1.62 V and -20 C
+and res low, the 8 samples now read -44.3 to -40.9 dBc.
+
+The first attempt's note follows. At code 1 the tone runs at 2.037 MHz, and
 its H2 at code 0 of the same crossing lies 64 degrees from the phase of a
 clipped crest or trough (make code-sweep at that crossing, read from the
 waveform), so it is not a plain loss of headroom at one peak. Its cause
@@ -950,28 +1061,29 @@ was not traced further. With mismatch at ss, 1.62 V and -20 C and res low,
 
 The items below are known and not yet fixed.
 
-* THD at the fast corner, -42.2 dBc, is 1.8 dB short of the -44 dBc
-  target. Mirror 1 and mirror 2 are its largest shares there (section 4),
-  and the Wien network's weak selectivity at twice the tone lifts them into
-  the tone.
-* The tone DC is a current difference in a poly resistor, so it follows
-  the res corner. At the crossings it runs from 0.51 V (ss, res low) to
-  0.81 V (ff, res high), and THD holds -40 dBc at the default code with
-  0.1 dB to spare at ff, 1.62 V and 85 C (design review, section 5.2). At
-  the code that the search picks at ss, 1.62 V and 85 C, THD reads
-  -39.4 dBc (section 5.3). Which device loses its headroom there was not
-  traced. The case stands in ``signoff/pending``.
-* With 40 mismatch samples at typical, THD misses -40 dBc in 2 of them
-  (section 7.4), and with res low at ss, 1.62 V and -20 C in 4 of 8
-  (design review, section 6). The tone DC spreads 55 mV, mostly through
-  the ratio of mirror 2. Both stand in ``signoff/pending``.
-* Power at typical is 0.810 mW against 0.85 mW. The 8 mismatch samples
-  of the sign-off run read 0.789 to 0.836 mW, and the 40 of ``make
-  mismatch-long`` 0.765 to 0.862 mW, so one sample is above 0.85 mW. The
-  row is judged at the nominal typical corner only.
-* The stretch row drift reads -4.18 % against +-4 %.
-* Wake at the fast corner is 16.6 us against the 10 us aim.
-* At the slow corner the tone DC still rises by about 0.5 mV per us in the
-  window that osc measures (0.607 V at 15 us, 0.622 V at 45 us, read from
-  the waveform of the sign-off run), while the amplitude has settled. The
-  slow node behind it was not traced.
+* THD at the fast corner, -42.7 dBc, is short of the -44 dBc target.
+  Mirror 1 and mirror 2 are its largest shares there (section 4), and the
+  Wien network's weak selectivity at twice the tone lifts them into the
+  tone.
+* The tone DC target of 0.62 V is too high for ff, 1.62 V and 85 C, where
+  THD reads -37.1 dBc (section 7.5). A target near 0.59 V is the next
+  step, to be run at every crossing and under mismatch.
+* Under 8 samples at ss, 1.62 V and -20 C with res low, the tone DC spreads
+  0.590 to 0.632 V, against 0.615 to 0.627 V for 40 samples at typical.
+  The cause was not traced.
+* The DC loop crosses at 13.6 kHz at ss, 1.62 V and -20 C with res low,
+  and keeps 58.0 degrees at ff, 1.98 V and 85 C with res high (make
+  crossings). Its gain follows the res corner through the tone's 10 kOhm
+  and the trim's gm, a spread of 2.3 times.
+* The DC target follows vref, so the envelope step also steps the DC by
+  62 mV, which the loop settles over 25 us or more. At the slow corner the
+  step reads 19.7 % against 20 %, and at the two hot crossings at 1.62 V
+  34.7 and 36.2 %.
+* The start still lands at 41 to 77 % of the settled amplitude, and wake
+  at the fast corner is 16.7 us against the 12 us aim. The kick is a
+  50 ns pulse whose edges mostly cancel, and the amplitude loop pulls the
+  start to about 190 mV after it.
+* Power at typical is 0.821 mW against 0.85 mW, and the 40 samples of
+  ``make mismatch-long`` read 0.787 to 0.852 mW. The fixed pull that
+  balances the trim costs about 9 uW.
+* The stretch row drift reads -4.18 % against +-4 % (before the DC loop).

@@ -8,8 +8,8 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
     inout pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc;
     electrical pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc;
 
-    // tone quadrature states, rectifier, ripple filter, loop filter, comparator
-    electrical x, y, vrect, vflt, vint, vc, square;
+    // tone quadrature states, tone DC, rectifier, ripple filter, loop filter, comparator
+    electrical x, y, dc, vrect, vflt, vint, vc, square;
 
     // ------------------------------------------------------------ supply and logic
     parameter real vdd            = 1.8      from (0:inf);   // V
@@ -26,7 +26,9 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
     parameter real c2_fixed       = 5.94e-12 from (0:inf);   // F, shunt capacitance at code 0 with load and wiring
     parameter real c2_lsb         = 0.183e-12 from (0:inf);  // F, shunt bank step
     parameter real c_kick         = 1.5e-12  from [0:inf);   // F, kick capacitor on the tone
-    parameter real tone_dc        = 0.7      from [0:inf);   // V
+    parameter real tone_dc        = 0.7      from [0:inf);   // V, target of the DC loop
+    parameter real hold_time      = 0.1e-6   from (0:inf);   // s, time constant of the hold's follower
+    parameter real dc_loop_hz     = 27e3     from (0:inf);   // Hz, crossover of the DC loop
 
     // ------------------------------------------------------------ amplifier and divider
     parameter real gain_max       = 3.5      from (0:inf);   // current gain with the divider fully open
@@ -157,8 +159,13 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
                    + enabled * (1 - released) * (V(vc) - vpre) / r_preset
                    + (1 - enabled) * V(vc) / r_tie;
 
+        // tone DC, clamped by the hold before go and held by the DC loop after
+        I(dc) <+ 1e-12 * (ddt(V(dc))
+                          + (enabled * ((1 - released) / hold_time + released * `M_TWO_PI * dc_loop_hz)
+                             + (1 - enabled) / (r_tie * c_int)) * (V(dc) - enabled * tone_dc));
+
         // outputs
-        V(tone) <+ enabled * tone_dc + V(x);
+        V(tone) <+ V(dc) + V(x);
         I(square) <+ 1e-12 * (osc_edge * ddt(V(square)) + V(square)
                               - vdd * enabled * 0.5 * (1 + tanh(V(x) / osc_width)));
         V(osc)    <+ V(square);

@@ -67,7 +67,9 @@ def lengths_for(device):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set, so the kit's model library cannot be found")
     library = pathlib.Path(root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise SizingError(f"model library not found: {library}")

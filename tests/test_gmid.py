@@ -3,6 +3,7 @@
 # ============================================================================
 
 import csv
+import importlib.util
 import pathlib
 import subprocess
 import sys
@@ -183,3 +184,25 @@ def test_sizes_default_targets():
     assert result.returncode == 0, result.stderr
     printed = [line.split()[0] for line in result.stdout.splitlines()[2:]]
     assert printed == names
+
+
+
+def load_gmid():
+    spec = importlib.util.spec_from_file_location("gmid", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_pdk_root_unset_fails(monkeypatch):
+    gmid = load_gmid()
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(gmid.SizingError, match="PDK_ROOT"):
+        gmid.pdk_root()
+
+
+def test_pdk_root_without_kit_fails(monkeypatch, tmp_path):
+    gmid = load_gmid()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(gmid.SizingError, match="not found"):
+        gmid.pdk_root()

@@ -17,7 +17,8 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from caetone_meas.tone import Tone, measure_tone, overshoot_pct, step_overshoots, wake_time
+from caetone_meas.tone import (Tone, measure_tone, overshoot_pct, rising_edge, start_pct,
+                               step_overshoots, wake_time)
 from caetone_meas.waveform import MeasurementError, WaveformError, check_signal, read_waveform
 
 spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
@@ -157,6 +158,56 @@ def test_start_time_waits_for_an_overshoot_to_decay():
     values = make_cases.tone(time, amplitude=amplitude)
     expected = 5e-6 + 2e-6 * math.log(10) - t0
     assert Tone(time, values).settle_time(t0) == pytest.approx(expected, abs=0.1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Landing of the start
+# ----------------------------------------------------------------------------
+
+LANDING_GO    = 4e-6
+LANDING_FALL  = 30e-6
+LANDING_START = 0.2
+
+
+def landing_record(seed, go_level=1.8):
+    """The tone rings at 150 % before go, starts at 0.2 V on go's rising edge,
+    holds it for two cycles and then grows quickly to 0.3 V, so the fifth
+    turning point already reads higher. go falls again at 30 us, where the
+    tone has settled, so a swapped edge reads 100 % and a start taken from
+    the record's beginning reads 150 %."""
+    time = make_cases.time_grid(40e-6, 128, seed)
+    period = 1 / make_cases.FREQUENCY
+    grow = LANDING_GO + 2 * period
+    final = make_cases.AMPLITUDE
+    amplitude = np.where(time < LANDING_GO, 1.5 * final, LANDING_START)
+    amplitude = np.where(time < grow, amplitude,
+                         final - (final - LANDING_START) * np.exp(-(time - grow) / 0.2e-6))
+    values = make_cases.tone(time, amplitude=amplitude)
+    go = np.where((time >= LANDING_GO) & (time < LANDING_FALL), go_level, 0.0)
+    return time, values, go
+
+
+def test_start_lands_at_its_known_fraction():
+    time, values, go = landing_record(61)
+    assert rising_edge(time, go) == pytest.approx(LANDING_GO, abs=0.05e-6)
+    expected = 100 * LANDING_START / make_cases.AMPLITUDE
+    assert start_pct(time, values, go, settle=20e-6) == pytest.approx(expected, abs=1.0)
+
+
+def test_start_needs_a_rising_go():
+    time, values, go = landing_record(62)
+    with pytest.raises(MeasurementError, match="go never rises"):
+        start_pct(time, values, np.zeros_like(go), settle=20e-6)
+    inverted = np.where(time < LANDING_GO, 1.8, 0.0)
+    with pytest.raises(MeasurementError, match="go never rises"):
+        start_pct(time, values, inverted, settle=20e-6)
+
+
+def test_start_needs_a_swing_after_go():
+    time, values, go = landing_record(63)
+    values = np.where((time >= LANDING_GO) & (time < LANDING_GO + 3e-6), make_cases.OFFSET, values)
+    with pytest.raises(MeasurementError, match="turning points"):
+        start_pct(time, values, go, settle=20e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -338,6 +389,34 @@ def test_cli_tone_harmonics_and_prefix():
 def test_cli_wake():
     values = figures(run_cli("wake", CASES / "tone.txt", "--column", 1, "--t0", "2e-6"))
     assert values == {"wake_us": pytest.approx(GROWTH_START_US, abs=0.05)}
+
+
+def test_cli_wake_start(tmp_path):
+    time, values, go = landing_record(64)
+    path = tmp_path / "wake.txt"
+    path.write_text(make_cases.single_scale_text(time, [values, go], ["tone", "go"]))
+    values = figures(run_cli("wake", path, "--column", "tone", "--t0", "3u", "--settle", "20u",
+                             "--go", "go"))
+    assert list(values) == ["wake_us", "start_pct"]
+    assert values["start_pct"] == pytest.approx(100 * LANDING_START / make_cases.AMPLITUDE, abs=1.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("absent",  "no column 'go'"),
+    ("garbled", "not a number"),
+])
+def test_cli_wake_start_without_go_fails(tmp_path, change, message):
+    time, values, go = landing_record(65)
+    names = ["tone", "go"] if change == "garbled" else ["tone", "vctl"]
+    lines = make_cases.single_scale_text(time, [values, go], names).splitlines()
+    if change == "garbled":
+        lines[400] = " ".join(lines[400].split()[:-1] + ["1.8x"])
+    path = tmp_path / "wake.txt"
+    path.write_text("\n".join(lines) + "\n")
+    result = run_cli("wake", path, "--column", "tone", "--t0", "3u", "--settle", "20u", "--go", "go")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 # The file steps ring twice as fast as the in-memory ones on a coarse grid, and
