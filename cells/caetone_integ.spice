@@ -140,11 +140,13 @@ XNp2  vpb   gon    vc   vssa sky130_fd_pr__nfet_01v8     w=32 l=0.5 nf=1 ad=9.28
 XPp2  vpb   go     vc   vdda sky130_fd_pr__pfet_01v8     w=64 l=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ as XNp2
 
 * ---------------------------------------------------------------- divider gate
-* Separate hold switch: the divider gate sits low (K near 2.7) while C_int is preset.
-XNg   vint  go     vg   vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPg   vint  gon    vg   vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNh   vg    gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, low leakage on vg
-XNk   vctl  gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds vctl while the buffer input sits low
+* The divider gate follows vint through the hold, so K is at its preset
+* when go comes. Held low from go, the gate slewed from 0 to vpre over
+* 0.5 us after the kick and the tone decayed to 40 % of its set amplitude.
+XNg   vint  pd_n   vg   vssa sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPg   vint  pd     vg   vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNh   vg    pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, low leakage on vg
+XNk   vctl  pd     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds vctl while the buffer is unbiased
 
 * ---------------------------------------------------------------- gate buffer
 * Unity-gain buffer between the loop filter and the divider gate. Behind R_z
