@@ -5,7 +5,8 @@
 Xbias  ibias pd_n vbp vbn vbpc vb_div vpre vdda vssa caetone_bias
 Xamp   in tone steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda vssa caetone_amp
 Xdiv   steer steer_dc mid vctl vb_div vdda vssa caetone_div
-Xwien  tone in c0 c1 c2 c3 c4 kick vdda vssa caetone_wien
+* The kick capacitor is driven from go, not from the logic's kick pulse
+Xwien  tone in c0 c1 c2 c3 c4 go vdda vssa caetone_wien
 Xrect  i_rect i_rect vrect vbp vbn pd_n vdda vssa caetone_rect
 Xinteg vrect vref vctl vpre go vbn pd_n vdda vssa caetone_integ
 Xcmp   i_cmp osc vbp vbn pd_n vdda vssa caetone_cmp

@@ -55,7 +55,9 @@ XIp4  c4n c4 vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29
 XIn4  c4n c4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- kick
-* A full-swing edge on kick steps out by about 300 mV against 9 pF. At half
-* this size the kick was no larger than the DC step's ringing left at go.
-XCk   kick  out   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24                  $ 1.5 pF
+* kick is driven from go, so the tone steps once, up, when the hold lets
+* go. The logic's 50 ns kick pulse stepped it up and back down, and the two
+* edges mostly cancelled. The grounded part keeps C2 equal to C1.
+XCk   kick  out   sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4                    $ 1.1 pF, a first swing of 108 % of the set amplitude at typical
+XCkg  out   vssa  sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1                    $ 0.4 pF, the rest of the 1.5 pF that C2 counts
 .ends caetone_wien
