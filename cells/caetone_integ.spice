@@ -158,6 +158,49 @@ XMgl  gd    gd     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as
 XMgm  vctl  gd     vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XMgl
 XMgt  gt    vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one 10 uA unit
 
+* ---------------------------------------------------------------- start boost
+* For about 5 us after go, vctl (a buffered copy of vint) also drives C_int
+* through half of R_z. The integral then runs three times as fast while the
+* proportional path through R_z is unchanged. The preset is a DC replica and
+* cannot know the gain that holds 300 mV. It lands 19 mV low at the slow
+* corner and 22 mV high at the fast one, which the loop alone took 10 us or
+* more to take up once the kick started the tone near its set amplitude.
+XRb1  vctl   rb1    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36                 $ 120 kOhm, half of R_z: the integral runs three times as fast
+XRb2  rb1    rb2    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb3  rb2    rb3    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb4  rb3    rb4    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb5  rb4    rb5    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb6  rb5    rb6    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb7  rb6    rb7    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb8  rb7    rb8    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb9  rb8    rb9    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb10 rb9    rb10   vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb11 rb10   rb11   vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XRb12 rb11   rbx    vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36
+XNb   rbx   boost  vc   vssa sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ a few kOhm against 120 kOhm
+XPb   rbx   boostn vc   vdda sky130_fd_pr__pfet_01v8     w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as XNb
+
+* window, go and not (rw high)
+XRw1 go    rw1   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75   $ 4.5 MOhm in nine pieces
+XRw2 rw1   rw2   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XRw3 rw2   rw3   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XRw4 rw3   rw4   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XRw5 rw4   rw5   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XRw6 rw5   rw6   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XRw7 rw6   rw7   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XRw8 rw7   rw8   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XRw9 rw8   rw    vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
+XCw   rw    vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                 $ 2 pF, 9 us with 4.5 MOhm; XMw1 trips near 0.4 vdda, 4.9 us after go at typical
+XMwr  rw    gon    vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties C_w while go is low
+XMw1  wn    rw     vdda vdda sky130_fd_pr__pfet_01v8     w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long, little crowbar current on the slow ramp
+XMw2  wn    rw     vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMw3  boostn go    vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMw4  boostn wn    vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMw5  boostn go    wm   vssa sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMw6  wm    wn     vssa vssa sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMw7  boost boostn vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMw8  boost boostn vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * ---------------------------------------------------------------- clamp
 * One low threshold either side of vpre. At the settled vctl, within 72 mV of
 * vpre at every corner, they pass at most 0.7 nA (fast corner).
