@@ -9,7 +9,7 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
     electrical pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc;
 
     // tone quadrature states, tone DC, rectifier, ripple filter, loop filter, comparator
-    electrical x, y, dc, vrect, vflt, vint, vc, square;
+    electrical x, y, dc, vrect, vflt, vint, vc, square, window;
 
     // ------------------------------------------------------------ supply and logic
     parameter real vdd            = 1.8      from (0:inf);   // V
@@ -25,7 +25,7 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
     parameter real c1_lsb         = 0.183e-12 from (0:inf);  // F, series bank step
     parameter real c2_fixed       = 5.94e-12 from (0:inf);   // F, shunt capacitance at code 0 with load and wiring
     parameter real c2_lsb         = 0.183e-12 from (0:inf);  // F, shunt bank step
-    parameter real c_kick         = 1.5e-12  from [0:inf);   // F, kick capacitor on the tone
+    parameter real c_kick         = 1.1e-12  from [0:inf);   // F, kick capacitor on the tone, driven from go
     parameter real tone_dc        = 0.7      from [0:inf);   // V, target of the DC loop
     parameter real hold_time      = 0.1e-6   from (0:inf);   // s, time constant of the hold's follower
     parameter real dc_loop_hz     = 27e3     from (0:inf);   // Hz, crossover of the DC loop
@@ -59,6 +59,9 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
     parameter real clamp_slope    = 0.005    from (0:inf);   // V, clamp current per e-fold
     parameter real r_preset       = 3e3      from (0:inf);   // Ohm, preset buffer and switch
     parameter real r_tie          = 100e3    from (0:inf);   // Ohm, power-down ties of the loop filter
+    parameter real r_boost        = 120e3    from (0:inf);   // Ohm, from vctl into C_int just after go
+    parameter real boost_window   = 4.9e-6   from (0:inf);   // s, from go to the end of the start boost
+    parameter real reset_time     = 10e-9    from (0:inf);   // s, the boost timer's reset while go is low
 
     // ------------------------------------------------------------ operating point outputs
     (* desc = "tone amplitude", units = "V" *)         real envelope;
@@ -70,7 +73,7 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
 
     real enabled, released, cap1, cap2, omega0, omega, phase, balance, ratio;
     real power, bend, alpha, growth, theta, z1, series_current, ota_current, clamp_current;
-    real clamp_low, clamp_high;
+    real clamp_low, clamp_high, boost;
     integer step;
 
     analog begin
@@ -79,7 +82,7 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
         // their drivers. A kit buffer that drove 20 fF here stalled the time
         // step at its edges and ran the search six times slower.
         I(pd_n)  <+ c_logic * ddt(V(pd_n));
-        I(go)    <+ c_logic * ddt(V(go));
+        I(go)    <+ (c_logic + c_kick) * ddt(V(go));
         I(kick)  <+ c_logic * ddt(V(kick));
         I(code0) <+ c_logic * ddt(V(code0));
         I(code1) <+ c_logic * ddt(V(code1));
@@ -115,8 +118,9 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
         frequency = omega / `M_TWO_PI;
         gain_hold = balance / cos(phase);
 
-        // divider and amplifier
-        vctl     = released * V(vint);
+        // divider and amplifier. The divider gate follows vint through the
+        // hold, so K is at its preset when go comes.
+        vctl     = enabled * V(vint);
         alpha    = 0.5 * (1 + tanh((vctl - vb_div) / (2 * divider_slope)));
         power    = (V(x) * V(x) + V(y) * V(y)) / (swing_limit * swing_limit);
         envelope = swing_limit * sqrt(power);
@@ -126,9 +130,10 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
         // envelope law, dA/dt = (K - K_hold) A / (2 R1 C2)
         growth = (gain - gain_hold) / (2 * r1 * cap2);
 
-        // quadrature states, normalized to 1 pF
+        // quadrature states, normalized to 1 pF. The kick is the rising edge
+        // of go, and the kick input carries only its gate load.
         I(x) <+ 1e-12 * (ddt(V(x)) - growth * V(x) + omega * V(y)
-                         - c_kick / cap2 * ddt(V(kick)));
+                         - c_kick / cap2 * ddt(V(go)));
         I(y) <+ 1e-12 * (ddt(V(y)) - growth * V(y) - omega * V(x));
 
         // series-branch current, leading the tone by the angle of Z1
@@ -151,12 +156,19 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
         clamp_low     = limexp((vpre - clamp_window - V(vint)) / clamp_slope);
         clamp_current = enabled * released * i_ota_max * (clamp_high - clamp_low);
 
+        // start boost, vctl into C_int until the timer from go reaches half
+        I(window) <+ 1e-12 * (ddt(V(window))
+                              + (released * `M_LN2 / boost_window + (1 - released) / reset_time)
+                                * (V(window) - released));
+        boost = enabled * released * 0.5 * (1 - tanh((V(window) - 0.5) / 0.02));
+
         // loop filter, preset before go and power-down ties
         I(vint) <+ c_p * ddt(V(vint)) + (V(vint) - V(vc)) / r_z - ota_current + clamp_current
                    + enabled * (1 - released) * (V(vint) - vpre) / r_preset
                    + (1 - enabled) * V(vint) / r_tie;
         I(vc)   <+ c_int * ddt(V(vc)) + (V(vc) - V(vint)) / r_z
                    + enabled * (1 - released) * (V(vc) - vpre) / r_preset
+                   + boost * (V(vc) - V(vint)) / r_boost
                    + (1 - enabled) * V(vc) / r_tie;
 
         // tone DC, clamped by the hold before go and held by the DC loop after
