@@ -566,6 +566,108 @@ amplitude to grow from, and the same slip moved the frequency out of its
 row. The nominal circuit starts at every corner, crossing and sample run.
 The fault stands in ``signoff/pending`` as a listed miss.
 
+3.49 Start from a one-edge kick
+------------------------------
+
+The wake runs of the previous release (wake at typical, slow and fast, with
+the divider gate, C_int, vrect and the hold's nodes saved) showed two causes
+for a start at 40 to 77 % of the set amplitude. The logic's 50 ns kick
+pulse stepped the tone by 290 mV and back down again, and the divider gate,
+held at 0 V until go, took 0.5 us to slew to vpre, so K sat well below 3
+while the kick rang. The tone landed at 124 mV at typical. Three changes
+followed.
+
+* The divider gate follows vint from pd_n, so K is at its preset through
+  the hold. The follower's 0.3 mS at the tone keeps the network damped
+  there.
+* The kick capacitor is driven from go instead of the logic's kick pulse,
+  so the tone steps up once, when the hold lets go. The driven part is
+  1.1 pF and 0.4 pF stays on vssa, so C2 still counts 1.5 pF at the tone and
+  every bench that places the network alone is unchanged. The logic's kick
+  output is no longer connected in the core.
+* For about 5 us after go, vctl drives C_int through 120 kOhm, half of R_z,
+  from a timer on go (the start boost). The integral then runs three times
+  as fast while the proportional path through R_z is unchanged.
+
+The boost answers the preset's error. The preset is a DC replica of the
+divider at alpha 0.4 and cannot know the gain that holds 300 mV. The
+divider gate at go and the settled one are given below (wake, 44 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vpre, V
+     - Settled vctl, V
+     - vpre less settled, mV
+     - Loop gain at vpre, dB
+   * - slow
+     - 0.750
+     - 0.769
+     - -19
+     - -0.40
+   * - typical
+     - 1.085
+     - 1.093
+     - -8
+     - -0.74
+   * - fast
+     - 1.432
+     - 1.410
+     - +22
+     - -0.38
+
+The last column is loop_ac at the default code, small signal. It puts K
+below 3 at vpre at every corner, while at 300 mV the loop settles below vpre
+at the fast corner, so the gain that holds the tone changes with its
+amplitude by a different amount at each corner. The error of about
++-0.1 in K at slow and fast moves the amplitude by 0.6 of itself each
+microsecond.
+With the kick alone the loop's proportional path took up that error only
+at 50 % of amplitude error, and its integral, whose slow pole sits near
+1/(R_z C_int), needed 10 us or more, so wake rose to 13.7, 19.0 and
+15.1 us at typical, slow and fast although the first swing landed.
+
+The attempts are given below, each from wake at the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 28 24 18
+
+   * - Cause found in the waveforms
+     - Change
+     - Wake, us, and start_pct, %, typical / slow / fast
+     - Result
+   * - Kick pulse whose edges cancel, and the divider gate slewing from
+       0 V after go
+     - Divider gate at its preset through the hold, one-edge kick of
+       1.1 pF from go (driven from the hold for this run)
+     - 13.7 / 19.0 / 15.1 us, 93 / 90 / 111 %
+     - start met, wake worse at typical and slow
+   * - Preset off by -19 to +22 mV, slow integral
+     - Start boost, 120 kOhm from vctl into C_int for 4.9 us after go,
+       kick driven from go in the network
+     - 9.2 / 9.3 / 8.5 us, 103 / 94 / 138 %
+     - wake met, start high at fast
+   * - OTA at 0.6 V of error at go, since vrect sits near 0.3 V through
+       the hold. It pushed vint 12 mV up and then, as vrect rose, 10 to
+       15 mV down through its lead.
+     - Ripple filter cut from vrect and held at vref until go
+     - - / 11.0 / 9.4 us, - / 80 / 139 % (slow and fast only)
+     - worse at slow, the OTA still pushed vint up at fast, reverted
+
+At the fast corner the first swing is already 123 % of the set amplitude
+and the tone grows to about 145 % over the first microsecond. The kick is
+8 % larger there than at typical (1.98 V of logic swing against 1.8 V, less
+1.6 % for the lower MIM ratio), and the preset's +22 mV with the OTA's
+push at go add about 0.15 to K. The start lands within +-15 % only once the
+preset follows the gain that holds 300 mV, or the gain does not spread.
+
+With the bias edge 0.5 us late at typical (make wake-edge's deck with
+shift at 0.5 us, that point alone), vctl is at 1.057 V when go comes
+instead of 1.085 V, because the preset buffer has only 1.0 us to charge
+C_int. The start lands at 80 % and wake reads 10.1 us.
+
 4 Harmonics by stage
 ====================
 
