@@ -64,7 +64,7 @@ Xbc3   code3_b 0 0 vddl vddl c3      sky130_fd_sc_hd__buf_2
 Xbc4   code4_b 0 0 vddl vddl c4      sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- core and load
-Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
+Xcore  ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
 Cload  tone 0 1p
 Rload  tone 0 50k
 

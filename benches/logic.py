@@ -374,10 +374,9 @@ def law_deck(case):
     body = "\n".join(sweep)
     return f"""Caetone logic bench: frequency law of case {case.name}
 {model_card(case)}
-Nmodel pd_n go kick c0 c1 c2 c3 c4 tone osc caetone_model
+Nmodel pd_n go c0 c1 c2 c3 c4 tone osc caetone_model
 Vpd    pd_n  0 {VDD}
 Vgo    go    0 {VDD}
-Vkick  kick  0 0
 {sources}
 
 .control
@@ -398,7 +397,7 @@ def run_deck(case):
 {stimulus(case)}
 
 * ---------------------------------------------------------------- model
-Nmodel pd_n go kick c0 c1 c2 c3 c4 tone osc_model caetone_model
+Nmodel pd_n go c0 c1 c2 c3 c4 tone osc_model caetone_model
 Cload  tone 0 1p
 {comparator(case)}
 

@@ -53,9 +53,9 @@ ROW             = re.compile(r"^\s*([-+0-9.eE]+)\s+([-+0-9.eE]+)(?:\s+([-+0-9.eE
 
 # Model parameters that scale with the unit resistor or the MIM capacitor of
 # the corner, from their drawn values
-RESISTORS       = {"r_z": 240e3, "r_filter": 100e3, "r_tie": 100e3}
+RESISTORS       = {"r_z": 240e3, "r_filter": 100e3, "r_tie": 100e3, "r_boost": 120e3}
 CAPACITORS      = {"c_int": 25e-12, "c_p": 0.5e-12, "c_filter": 1.6e-12, "c_rect": 0.41e-12,
-                   "c_kick": 1.5e-12}
+                   "c_kick": 1.1e-12}
 
 
 # ----------------------------------------------------------------------------
@@ -410,7 +410,7 @@ Xctrl  clk rst_n en cal load cin cin cin cin cin osc
 +      pd_n go kick c0 c1 c2 c3 c4 done fault vddl 0 caetone_ctrl_io vhi={{vdd}}
 
 * ---------------------------------------------------------------- model
-Nmodel pd_n go kick c0 c1 c2 c3 c4 tone osc caetone_model
+Nmodel pd_n go c0 c1 c2 c3 c4 tone osc caetone_model
 {model_card(card)}
 
 .meas tran done_end  find v(done)  at={SEARCH_STOP_US - 0.1}u
@@ -508,7 +508,7 @@ Xctrl  clk rst_n en cal load cin0 cin1 cin2 cin3 cin4 osc
 +      pd_n go kick c0 c1 c2 c3 c4 done fault vddl 0 caetone_ctrl_io vhi={{vdd}}
 
 * ---------------------------------------------------------------- core and load
-Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
+Xcore  ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
 Cload  tone 0 1p
 Rload  tone 0 50k
 

@@ -583,8 +583,8 @@ followed.
 * The kick capacitor is driven from go instead of the logic's kick pulse,
   so the tone steps up once, when the hold lets go. The driven part is
   1.1 pF and 0.4 pF stays on vssa, so C2 still counts 1.5 pF at the tone and
-  every bench that places the network alone is unchanged. The logic's kick
-  output is no longer connected in the core.
+  every bench that places the network alone is unchanged. The core has no
+  kick pin, and the logic's kick output now serves its own search alone.
 * For about 5 us after go, vctl drives C_int through 120 kOhm, half of R_z,
   from a timer on go (the start boost). The integral then runs three times
   as fast while the proportional path through R_z is unchanged.

@@ -4,9 +4,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
-    inout pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc;
-    electrical pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc;
+module caetone(pd_n, go, code0, code1, code2, code3, code4, tone, osc);
+    inout pd_n, go, code0, code1, code2, code3, code4, tone, osc;
+    electrical pd_n, go, code0, code1, code2, code3, code4, tone, osc;
 
     // tone quadrature states, tone DC, rectifier, ripple filter, loop filter, comparator
     electrical x, y, dc, vrect, vflt, vint, vc, square, window;
@@ -83,7 +83,6 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
         // step at its edges and ran the search six times slower.
         I(pd_n)  <+ c_logic * ddt(V(pd_n));
         I(go)    <+ (c_logic + c_kick) * ddt(V(go));
-        I(kick)  <+ c_logic * ddt(V(kick));
         I(code0) <+ c_logic * ddt(V(code0));
         I(code1) <+ c_logic * ddt(V(code1));
         I(code2) <+ c_logic * ddt(V(code2));
@@ -130,8 +129,7 @@ module caetone(pd_n, go, kick, code0, code1, code2, code3, code4, tone, osc);
         // envelope law, dA/dt = (K - K_hold) A / (2 R1 C2)
         growth = (gain - gain_hold) / (2 * r1 * cap2);
 
-        // quadrature states, normalized to 1 pF. The kick is the rising edge
-        // of go, and the kick input carries only its gate load.
+        // quadrature states, normalized to 1 pF, kicked by the rising edge of go
         I(x) <+ 1e-12 * (ddt(V(x)) - growth * V(x) + omega * V(y)
                          - c_kick / cap2 * ddt(V(go)));
         I(y) <+ 1e-12 * (ddt(V(y)) - growth * V(y) - omega * V(x));

@@ -12,11 +12,11 @@ dc_shares = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(dc_shares)
 
 DECK = """title
-.subckt caetone_core ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda vssa
+.subckt caetone_core ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda vssa
 Cw5 vrect vssa 20f
 .ends caetone_core
 Vdda   vdda 0 PWL(0 0 1u {vdd})
-Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
+Xcore  ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
 .control
 tran 2n 50u
 .endc

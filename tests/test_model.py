@@ -55,9 +55,8 @@ def run_model(osdi, folder, code, parameters, pd_us=1.0):
     deck.write_text(f"""Caetone model test
 Vpd   pd_n 0 PWL(0 0 {pd_us}u 0 {pd_us + 0.001}u {VDD})
 Vgo   go   0 PWL(0 0 {GO_US}u 0 {GO_US + 0.001}u {VDD})
-Vkick kick 0 PWL(0 0 {GO_US}u 0 {GO_US + 0.001}u {VDD} {GO_US + 0.05}u {VDD} {GO_US + 0.051}u 0)
 {bits}
-Nmodel pd_n go kick c0 c1 c2 c3 c4 tone osc caetone_model
+Nmodel pd_n go c0 c1 c2 c3 c4 tone osc caetone_model
 .model caetone_model caetone (vdd={VDD} {card})
 .control
 pre_osdi {osdi}

@@ -34,7 +34,7 @@ Xctrl  clk rst_n en cal load cin0 cin1 cin2 cin3 cin4 osc
 +      pd_n go kick c0 c1 c2 c3 c4 done fault vddl 0 caetone_ctrl_io vhi={vdd}
 
 * ---------------------------------------------------------------- core and load
-Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
+Xcore  ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
 Cload  tone 0 1p
 Rload  tone 0 50k
 

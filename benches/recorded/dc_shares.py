@@ -39,7 +39,7 @@ def group_currents(cells):
 
 
 def operating_deck(deck, lets, vctl):
-    core_pins = "Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core"
+    core_pins = "Xcore  ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core"
     if core_pins not in deck or ".ends caetone_core" not in deck:
         raise SystemExit("dc_shares: the deck has no caetone_core in the expected form")
     held = ["Xcore  ibias vref hpd hgo hkick hc0 hc1 hc2 hc3 hc4 tone osc vdda 0 caetone_core",

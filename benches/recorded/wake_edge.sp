@@ -42,7 +42,7 @@ Vpd    pd_src 0 PWL(0 0 {3.027u+shift} 0 {3.028u+shift} {vdd})
 Xbpd   pd_src 0 0 vddl vddl pd_n sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- core and load
-Xcore  ibias vref pd_n go kick c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
+Xcore  ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core
 Cload  tone 0 1p
 Rload  tone 0 50k
 
