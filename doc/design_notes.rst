@@ -668,6 +668,27 @@ shift at 0.5 us, that point alone), vctl is at 1.057 V when go comes
 instead of 1.085 V, because the preset buffer has only 1.0 us to charge
 C_int. The start lands at 80 % and wake reads 10.1 us.
 
+3.58 Trim range at ss, 1.62 V and -20 C with res low
+-----------------------------------------------------
+
+Under 8 mismatch samples at this crossing the tone DC read 0.588 to
+0.632 V (a copy of osc saving the tone, vsns, vtgt, vtr and mid, run with
+signoff sim at slow_passives_low). The samples split in two groups. In
+samples 2, 4 and 7 the trim gate settled between 0.83 and 1.14 V and vsns
+sat within 5 mV of vtgt. In samples 1 and 5 the trim gate rose from 1.17
+to 1.34 V and 1.52 V while the tone stayed at 0.594 V, so the trim was
+already off and the loop had run out of range on the side that raises the
+tone. In samples 3, 6 and 8 the trim gate sat near 1.0 to 1.2 V, where
+the trim carries little current and its gm is small, and the tone still
+moved by 0.2 mV/us at 50 us.
+
+The trim can raise the tone by no more than the fixed pull, about 5 uA at
+mid or 17.5 uA at the tone. With res low the tone's DC resistance is lower,
+so the same pull buys less voltage. The open-loop DC of each sample was not
+run, so the share of mirror 2's mismatch at this crossing is not known.
+The loop gain falls with the trim current as the trim nears the edge of
+its range, which is why the loop settles slowly in the samples near it.
+
 4 Harmonics by stage
 ====================
 
