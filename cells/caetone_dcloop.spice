@@ -12,8 +12,10 @@ XMng  gon  go   vssa vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145
 * ---------------------------------------------------------------- target
 * 20/29 of vref, 0.621 V, from 29 equal pieces. At 14 MOhm it draws 62 nA,
 * which moves vref by 0.07 % through the 10 kOhm of its source. It stays on
-* in power-down: behind 3 MOhm and its own sidewall the tap would still be
-* settling at go.
+* in power-down, because the tap settles with a 50 us time constant.
+* The tap is slow on purpose. A step of vref moves the tone DC with it, and
+* the DC shifts the amplifier's gain a little, which the amplitude loop takes
+* up only through its integrator. At 7 us the envelope step overshot 36 %.
 XRt1  vref   rt1    vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
 XRt2  rt1    rt2    vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
 XRt3  rt2    rt3    vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
@@ -43,7 +45,14 @@ XRt26 rt25   rt26   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
 XRt27 rt26   rt27   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
 XRt28 rt27   rt28   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
 XRt29 rt28   vssa   vssa sky130_fd_pr__res_high_po w=0.35 l=538.75
-XCt   vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                  $ 2 pF against the gate kicks of the OTA and the hold
+XCt_1 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                  $ 16 pF in eight 2 pF units, 50 us with the 3 MOhm tap
+XCt_2 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCt_3 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCt_4 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCt_5 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCt_6 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCt_7 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCt_8 vtgt   vssa   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ---------------------------------------------------------------- sense
 * 2 MOhm and 0.5 pF, a pole near 120 kHz with the resistor sidewall (dcloop_ac). The tone sees 2 MOhm, 0.5 % of its

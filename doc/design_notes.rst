@@ -566,6 +566,182 @@ amplitude to grow from, and the same slip moved the frequency out of its
 row. The nominal circuit starts at every corner, crossing and sample run.
 The fault stands in ``signoff/pending`` as a listed miss.
 
+3.55 Envelope step and the DC target
+------------------------------------
+
+The DC target is 20/29 of vref, so the 10 % step of vref in the step bench
+also moves the tone DC by 62 mV. The target tap settled with a time constant
+near 7.5 us (3 MOhm with 2 pF and the divider's sidewall), and the tone DC
+followed it a few microseconds later. The envelope step then read 4.6, 19.7
+and 5.9 % at typical, slow and fast, and 36.2 and 34.7 % at ff and ss at
+1.62 V and 85 C.
+
+The waveforms (step on a copy of the bench with vtgt, vsns, vtr, vflt and
+vint saved) place the path in the amplifier's operating point. The ratio of
+the tone's amplitude to vrect held within 0.1 % while the DC moved, so the
+rectifier is not in the path. While the DC rose after the up step at
+typical, vflt sat up to 12 mV above vref and vctl fell by 1.5 mV. The
+opened loop (loop_ac on a copy with vref, vctl and a DC current into the
+tone as parameters) gains 0.014 dB at the tone for the 62 mV step, as much
+as 1.3 mV of vctl. About three quarters of it comes from the tone DC
+itself, because the output conductance of the sink's 15 uncascoded units
+falls from 9.7 to 9.2 uS. The rest comes from the trim's 2 uA less into
+mid. The Wien network and the DC loop's own load on the tone do not change.
+The amplitude loop takes up a gain change only through its integrator, whose
+gm over C_int is near 7200 per second, so the error on vflt follows the rate
+at which the DC moves. At 1.62 V the DC moves the gain the other way, and
+at ff and 85 C by five times or more what the opened loop reads in small
+signal there (0.013 dB for the step, as at typical). vflt stayed 29 mV short
+of vref for the whole 25 us of the up step at that crossing. The larger part
+is therefore an effect of the swing, most likely the crest of the tone near
+1.0 V against the headroom of mirror 2's output, and it was not traced
+further.
+
+The sink's conductance is part of the amplifier and was not changed. The
+target tap now carries 16 pF in eight 2 pF units instead of one, which puts
+its time constant near 50 us, eight times the 6 us of the amplitude loop's
+zero, and the DC moves at about a seventh of the former rate. The tone DC
+still follows vref, through the same 14 MOhm divider. The attempt is given
+below, from the copy of the step bench at each point. The figures before at
+fast and at the two passive crossings are those of the sign-off run and of
+make crossings, as recorded in the README and the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 46
+
+   * - Cause found in the waveforms
+     - Change
+     - Envelope step, %
+   * - The DC follows the vref step within about 10 us and moves the loop
+       gain through the sink's conductance, and at 1.62 V through the swing,
+       faster than the amplitude loop's integrator follows
+     - Target tap at 16 pF instead of 2 pF
+     - 4.2, 11.2 and 0.37 at typical, slow and fast, from 4.6, 19.7 and
+       5.9. 0.12, 1.1, 6.8 and 0.71 at ff 1.62 V 85 C, ss 1.62 V 85 C,
+       ss passives low and ff passives high, from 36.2, 34.7, 9.1 and 6.8
+
+The DC still moves inside the step's 25 us. At the end of the up step at
+typical and fast vflt stands 4.4 and 5.5 mV above vref, about 0.5 % of the
+amplitude, and at the two hot crossings 11 and 8 mV below it.
+
+The tap's kick at power-up (3.47) comes while vdda ramps, before pd_n
+rises. It lifts the tap by 9 mV at typical, about 150 fC, of which the
+hold's follower gates give 90 fC and the OTA's gate the rest, as its tail
+node follows up to 0.35 V in power-down (a 4 us copy of osc with the tap,
+the tail node and the current into the hold's tap port saved). With 16 pF
+the kick decays with 50 us instead of 7 us. The tap then reads 0.629 V at
+go and 0.624 V over the settled window of osc, and the tone DC reads
+0.622, 0.633 and 0.633 V at typical, fast and ff at 1.62 V and 85 C, from
+0.618, 0.628 and 0.630 V (osc on a copy with the tap measured). The fast
+corner now holds the tone_dc row by 2.5 mV. THD reads -46.9, -42.6 and
+-36.9 dBc there, as before. With vdda already up, pd_n moves the tap by less
+than 1 mV, and wake at fast reads 16.6 us and start_pct 77 %, as before.
+Because the tap settles with 50 us, vref must be present for about 0.25 ms
+before enable. The capacitor adds about 8000 um2 of MIM.
+
+3.56 Damping of the amplitude loop over the corners
+---------------------------------------------------
+
+In the release before the DC loop the envelope step read 7.8, 15.2 and
+0.13 % at typical, slow and fast. vctl settles at 0.77, 1.09 and 1.41 V, but
+vb_div moves with it, and vctl stands 22, 3 and -32 mV from vb_div, where
+the divider's pair runs near the middle of its curve. The slope of the loop
+gain against vctl at the settled vctl is 0.0109, 0.0110 and 0.0094 dB/mV at
+slow, typical and fast, so the divider is not the cause of the spread.
+
+The small-signal amplitude loop was built from two AC runs on copies. The
+envelope grows at a rate of delta over tau_g for a loop-gain error of delta
+nepers, where tau_g is the group delay of the opened oscillator loop at the
+tone (loop_ac), so the plant from vctl to vflt is vref times the slope over
+s tau_g. The integrator's transfer from vrect to vctl was read on a copy of
+caetone_integ with R_out and its filter at vrect, the divider on vctl and
+vint held at vpre through a choke. The loop is nearly the same at every
+point, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone, MHz
+     - Slope, dB/mV
+     - tau_g, ns
+     - Crossover, kHz
+     - Phase margin, degrees
+   * - typical
+     - 1.945
+     - 0.0110
+     - 51
+     - 160
+     - 65
+   * - slow
+     - 1.650
+     - 0.0109
+     - 68
+     - 127
+     - 67
+   * - fast
+     - 2.380
+     - 0.0094
+     - 41
+     - 154
+     - 64
+   * - ff, 1.62 V, 85 C
+     - 2.349
+     - 0.0094
+     - 50
+     - 125
+     - 64
+   * - ss, 1.62 V, 85 C
+     - 1.533
+     - 0.0091
+     - 74
+     - 92
+     - 68
+
+The spread comes from the amplitude's own limiting, which the plant above
+leaves out. The step is carried by the integrator's proportional kick in
+the first 1.5 us, and the plant predicts the amplitude from the integral of
+vctl over that time. In the step runs of 3.55 the amplitude reached 80, 71
+and 57 % of that prediction at slow, typical and fast, and 73 and 52 % at
+ss and ff at 1.62 V and 85 C. The shortfall is read as the amplifier's gain
+falling as the swing grows. It is largest where the amplifier is least
+linear (fast, and ff at 1.62 V and 85 C, where THD is also worst), and there
+the envelope settles from one side without overshoot. At the slow corner
+the amplifier is the most linear of the three (THD -49.6 dBc), the plant is
+close to a pure integrator, and the type-2 loop's own overshoot shows. The
+step reads 11.2, 4.2 and 0.37 % at slow, typical and fast, in that order.
+At ss, 1.62 V and 85 C it reads 1.1 %, where the loop is the slowest of the
+five (92 kHz).
+
+The cause lies in the amplifier's large-signal gain, which also sets THD,
+so it was not narrowed. The loop filter was not changed. A lower zero would
+damp the slow corner but slow the integrator, which is what takes up the DC
+moves of 3.55 and the start, and a larger R_z raised THD (3.18).
+
+3.57 Crossover of the DC loop against the trim current
+------------------------------------------------------
+
+The DC loop's gain follows the trim's transconductance, and the trim runs at
+whatever current the tone DC needs. R2's res corner moves the DC that the
+amplifier's currents give, and the trim takes it up. At ss, 1.62 V and
+-20 C with res low the trim carries 1.14, 0.30 and 1.46 uA (gm 17, 5.6 and
+21 uS) at vctl 0.1 V below, at and 0.1 V above vpre, and at ff, 1.98 V and
+85 C with res high it carries 10.0 to 10.4 uA (55 to 57 uS), from
+operating points of the dcloop_ac decks. dcloop_ac reports the crossover at the worst
+margin, 13.6 kHz at +0.1 V, but at vctl equal to vpre the loop crosses at
+3.7 kHz with 88 degrees. The crossovers then span more than eight times,
+more than the row's range of five, so no choice of C_dc or of a zero meets
+it at both ends.
+
+A trim with 40 kOhm of res_high_po_1p41 (four units of R2's kind) in its
+source was run on a copy of the cell, with C_dc unchanged. The crossover
+read 8.5, 8.5 and 8.2 kHz at typical, slow and fast, a spread of 1.04
+against 1.35. With res high at ff the trim ran out of range (8.8 uA with
+vtr at 0.02 V, tone DC 0.662 V), and with res low at ss the point at vpre
+still crossed at 3.0 kHz. It was not kept. The trim's range has to be
+centred on the res corner before its gain can be made to track it.
+
 4 Harmonics by stage
 ====================
 
