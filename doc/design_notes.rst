@@ -637,6 +637,8 @@ go and 0.624 V over the settled window of osc, and the tone DC reads
 corner now holds the tone_dc row by 2.5 mV. THD reads -46.9, -42.6 and
 -36.9 dBc there, as before. With vdda already up, pd_n moves the tap by less
 than 1 mV, and wake at fast reads 16.6 us and start_pct 77 %, as before.
+dcloop_ac reads 69.0, 63.0 and 71.3 degrees at 25.4, 31.6 and 23.4 kHz at
+typical, slow and fast, within half a degree of before.
 Because the tap settles with 50 us, vref must be present for about 0.25 ms
 before enable. The capacitor adds about 8000 um2 of MIM.
 
