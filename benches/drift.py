@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +20,8 @@ TEMP_SLACK    = 1e-3
 STOP_US       = 25
 SETTLE_US     = 18
 PROBE_US      = 24
+# ngspice runs side by side, each on one thread
+PARALLEL_RUNS = 3
 
 COSIM_MODEL   = ROOT / "build" / "cosim" / "caetone_ctrl_model.inc"
 CELL_LIBRARY  = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -38,10 +41,22 @@ class SimulationError(RuntimeError):
 # Search and figures
 # ----------------------------------------------------------------------------
 
-def search_code(frequency, target=TARGET_MHZ, bits=CODE_BITS):
+def search_code(frequency, target=TARGET_MHZ, bits=CODE_BITS, prefetch=None):
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
+
+        # Every code that the next two decisions can ask for is run at once,
+        # three runs side by side instead of two in a row.
+        if prefetch and (bits - 1 - bit) % 2 == 0:
+            ahead = [trial]
+            if bit > 0:
+                ahead += [code | (1 << (bit - 1)), trial | (1 << (bit - 1))]
+            else:
+                ahead += [trial + 1] if trial + 1 < (1 << bits) else []
+                ahead += [code] if code == 0 else []
+            prefetch(ahead)
+
         if frequency(trial) > target:
             code = trial
 
@@ -192,6 +207,17 @@ class Bench:
                   file=sys.stderr, flush=True)
         return self.results[code, temp]
 
+    def prefetch(self, codes, temp=TRIM_TEMP):
+        self.prefetch_runs([(code, temp) for code in codes])
+
+    def prefetch_runs(self, runs):
+        missing = [run for run in dict.fromkeys(runs) if run not in self.results]
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            values = list(pool.map(lambda run: self.simulate(*run), missing))
+        for (code, temp), value in zip(missing, values):
+            self.results[code, temp] = value
+            print(f"code {code} at {temp} C gives {value:.6f} MHz", file=sys.stderr, flush=True)
+
     def simulate(self, code, temp):
         name = f"code{code}_{temp_label(temp)}"
         deck = self.directory / f"{name}.sp"
@@ -231,7 +257,8 @@ def main(environment=os.environ):
     # Print only after every run has passed, so a failure leaves stdout empty
     try:
         bench = Bench(environment)
-        code  = search_code(bench.frequency)
+        code  = search_code(bench.frequency, prefetch=bench.prefetch)
+        bench.prefetch_runs([(code, COLD_TEMP), (code, HOT_TEMP)])
         trim  = bench.frequency(code)
         cold  = bench.frequency(code, COLD_TEMP)
         hot   = bench.frequency(code, HOT_TEMP)

@@ -96,6 +96,16 @@ def test_search_stops_at_the_ends(top_mhz, chosen):
     assert drift.search_code(frequency) == chosen
 
 
+@pytest.mark.parametrize("top_mhz", [5.0, 2.0 + 11.2 * STEP_MHZ, 2.0 + 11.8 * STEP_MHZ, 2.3, 1.9])
+def test_lookahead_runs_every_code_the_search_asks_for(top_mhz):
+    frequency, trials = linear_tone(top_mhz)
+    fetched = []
+    chosen = drift.search_code(frequency, prefetch=fetched.extend)
+    assert chosen == drift.search_code(linear_tone(top_mhz)[0])
+    assert set(trials) <= set(fetched)
+    assert len(fetched) <= 9
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
