@@ -138,8 +138,15 @@ XMtr  mid   vtr    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as
 * The fixed pull balances the trim at its preset, so mirror 2 keeps its 60 uA
 * and its modulation index. Taking the trim out of mirror 2's diode instead
 * raised the amplifier's H2 by 1.5 dB at 52 uA.
-XMpl_1 mid  vbn    pl   vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 5 uA, two 10 uA units in series
+* At 5 uA the trim fell to 0.3 uA at ss, 1.62 V and -20 C with res low, and
+* samples there ran out of range on the side that raises the tone. The
+* 7.5 uA pull leaves about 2.8 uA there.
+XMpl_1 mid  vbn    pl   vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5 uA, two 10 uA units in series
 XMpl_2 pl   vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_3 mid  vbn    pq1  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2.5 uA, four units in series
+XMpl_4 pq1  vbn    pq2  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_5 pq2  vbn    pq3  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_6 pq3  vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- preset
 * caetone_hold presets vtr to vbp and then sets it from the follower's

@@ -490,8 +490,9 @@ carried 52 uA instead of 60 uA, so the tone modulated it by 0.40 instead of
 0.35, and the amplifier's own H2 rose from -51.2 to -49.7 dBc and THD from
 -46.7 to -44.7 dBc at typical (osc at typical, schematic core with the
 extracted leaves). The trim is now one PMOS unit into mid, balanced at its
-preset by a fixed pull of about 5 uA, so mirror 2 keeps 60 uA and the sink
-its 15 units. The balance costs about 9 uW.
+preset by a fixed pull, so mirror 2 keeps 60 uA and the sink its 15
+units. The balance costs about 9 uW at a 5 uA pull (13.5 uW at the 7.5 uA
+of 3.58).
 
 3.43 Offset of the DC loop's OTA
 --------------------------------
@@ -866,6 +867,13 @@ so the same pull buys less voltage. The open-loop DC of each sample was not
 run, so the share of mirror 2's mismatch at this crossing is not known.
 The loop gain falls with the trim current as the trim nears the edge of
 its range, which is why the loop settles slowly in the samples near it.
+
+The fixed pull is now 7.5 uA, a pair and a stack of four of the same
+10 uA unit, so the trim sits near 2.8 uA at this crossing instead of
+0.3 uA. The same 8 samples then read 0.618 to 0.628 V (sigma 3.3 mV),
+every one inside 0.62 V +-15 mV, with the tone still tracking vtgt as its
+power-up kick decays (3.55). The extra 2.5 uA of trim costs about 4.5 uW
+at typical.
 
 4 Harmonics by stage
 ====================
