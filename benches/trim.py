@@ -41,9 +41,9 @@ SETTLED_US      = 20
 START_FRACTION  = 0.05
 
 # Transistors at the chosen code
-STOP_US         = 50
-SETTLE_US       = 40
-PROBE_US        = 45
+STOP_US         = 40
+SETTLE_US       = 30
+PROBE_US        = 35
 
 OSDI            = ROOT / "build" / "model" / "caetone.osdi"
 CORE            = ROOT / "cells" / "caetone_core.spice"
