@@ -225,7 +225,7 @@ def write_codes_deck(path, card):
     instances = []
     for code in range(CODES):
         bits = " ".join(f"{'hi' if code >> bit & 1 else 'lo'}" for bit in range(CODE_BITS))
-        instances.append(f"Ncode{code} hi hi lo {bits} tone{code} osc{code} caetone_model")
+        instances.append(f"Ncode{code} hi hi {bits} tone{code} osc{code} caetone_model")
     probes = "\n".join(f"let model{code} = @ncode{code}[frequency]\nprint model{code}"
                        for code in range(CODES))
     path.write_text(f"""Caetone trim: model frequency at every code

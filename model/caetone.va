@@ -82,7 +82,7 @@ module caetone(pd_n, go, code0, code1, code2, code3, code4, tone, osc);
         // their drivers. A kit buffer that drove 20 fF here stalled the time
         // step at its edges and ran the search six times slower.
         I(pd_n)  <+ c_logic * ddt(V(pd_n));
-        I(go)    <+ (c_logic + c_kick) * ddt(V(go));
+        I(go)    <+ c_logic * ddt(V(go));
         I(code0) <+ c_logic * ddt(V(code0));
         I(code1) <+ c_logic * ddt(V(code1));
         I(code2) <+ c_logic * ddt(V(code2));
@@ -129,9 +129,12 @@ module caetone(pd_n, go, code0, code1, code2, code3, code4, tone, osc);
         // envelope law, dA/dt = (K - K_hold) A / (2 R1 C2)
         growth = (gain - gain_hold) / (2 * r1 * cap2);
 
-        // quadrature states, normalized to 1 pF, kicked by the rising edge of go
+        // quadrature states, normalized to 1 pF, kicked by the rising edge of go.
+        // The kick takes the saturated released, as the core re-buffers go on
+        // vdda. A derivative of V(go) itself put the bridge's solver noise
+        // into x and ran the search thirty times slower.
         I(x) <+ 1e-12 * (ddt(V(x)) - growth * V(x) + omega * V(y)
-                         - c_kick / cap2 * ddt(V(go)));
+                         - c_kick / cap2 * vdd * ddt(released));
         I(y) <+ 1e-12 * (ddt(V(y)) - growth * V(y) - omega * V(x));
 
         // series-branch current, leading the tone by the angle of Z1
