@@ -211,13 +211,17 @@ XMsdk  steer_dc ne   vssa vssa sky130_fd_pr__nfet_01v8     w=1.5 l=1.5 nf=1 ad=0
 XMsdl  steer_dc ne   vssa vssa sky130_fd_pr__nfet_01v8     w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ---------------------------------------------------------------- mirror 2
-* Wide-swing cascode on a PMOS unit of 12/0.5. Both main devices sit at the
-* same 0.4 V, which leaves the cascode 0.2 V above a 1.0 V tone crest at
-* 1.62 V.
+* Wide-swing cascode on a PMOS unit of 12/0.5. At ff and 85 C the cascodes
+* at 30 uA a unit left no room at 1.62 V: the output device reached triode
+* at the tone crest and the input cascode sat deep in triode. Each cascode is
+* now two 12/1 units, so its overdrive falls by about 0.1 V and both main
+* devices keep about 0.1 V above saturation at every corner.
 XMd2_1  a1 mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 60 uA input, 2 units
 XMd2_2  a1 mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMdc_1  mid vbpc a1 vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ input cascode, 2 units
+XMdc_1  mid vbpc a1 vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ input cascode, 4 units at the output cascode's density
 XMdc_2  mid vbpc a1 vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMdc_3  mid vbpc a1 vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMdc_4  mid vbpc a1 vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMo2_1  casc mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ gain 3.5, 7 units: K at vpre fell to 2.85 at 3.24 once mirror 1 was cascoded
 XMo2_2  casc mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMo2_3  casc mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -225,13 +229,20 @@ XMo2_4  casc mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 a
 XMo2_5  casc mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMo2_6  casc mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMo2_7  casc mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMoc_1  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 7 units. At l=0.35 the tone swung its source and gave -43 dBc of second harmonic
+XMoc_1  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 14 units at l=1: at l=0.35 the tone swung its source and gave -43 dBc of H2
 XMoc_2  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMoc_3  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMoc_4  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMoc_5  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMoc_6  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMoc_7  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoc_8  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoc_9  out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoc_10 out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoc_11 out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoc_12 out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoc_13 out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoc_14 out vbpc casc vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMsk_1  out vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 150 uA DC sink, 15 units of the 4/2 vbn reference: 210 uA less 150 uA in 10 kOhm sets the tone DC near 0.62 V
 XMsk_2  out vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsk_3  out vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -75,7 +75,7 @@ PLANS = {
         "XMcd", "XMrc", "XMcc", "XMfc",
         *centroid({"XMb1": 12, "XMr2": 3, "XMc2": 3}, rows=2),
         *centroid({"XMo2": 7, "XMd2": 2}),
-        *centroid({"XMoc": 7, "XMdc": 2}),
+        *centroid({"XMoc": 14, "XMdc": 4}, rows=2),
     ],
     "caetone_rect": [
         "XMbd XMbp XMni XMt4 XMt3 XMcn XMdn XMa XMt1",
