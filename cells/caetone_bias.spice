@@ -47,11 +47,19 @@ XMpc  vbpc  vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0
 XMct  vbpc  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- divider gate bias
-* Tracks the mirror 2 diode (same density), 0.1 V lower so the pair stays saturated.
-XMpm  pmid  pmid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRvb  pmid  vb_div vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.36              $ 10 kOhm, one R1 unit
-XMn3  vb_div vbn vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Tied high in power-down: tied low, it drew 100 uA through the diode and 10 kOhm.
+* Tracks the mirror 2 diode (same density), 0.1 V lower so the pair stays
+* saturated. The branch runs at half a unit, with the diode and the sink as
+* series pairs so that vb_div stays within 6 mV of the full-unit branch.
+* Its impedance doubles with it, so the steer node's swing coupled onto
+* vb_div would raise the divider's ripple at the tone. The MIM capacitor
+* holds it to the level of the full-unit branch.
+XMpm_1 pma   pmid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4/0.5 unit in 2 by 1, about 4.5 uA
+XMpm_2 pmid  pmid pma  vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRvb  pmid  vb_div vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=84.72              $ 20 kOhm, two R1 units, 0.09 V at 4.5 uA
+XMn3_1 vb_div vbn  n3   vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ one 4/2 unit in 2 by 1
+XMn3_2 n3    vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCvb  vb_div vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22                              $ 1 pF, on vdda as vb_div follows it
+* Tied high in power-down: tied low, it drew 100 uA through the diode and resistor.
 XMvt  vb_div pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- preset replica
