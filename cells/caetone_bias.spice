@@ -36,14 +36,16 @@ XMpd_d2 vbp  vbp  pdd  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=
 XMpt  vbp   pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- mirror 2 cascode bias
-* A long diode sets vbpc, so the main devices of mirror 2 sit at a fixed
-* multiple of the cascode overdrive and follow it over process and
-* temperature. The 40 kOhm drop it replaces followed the res corner instead,
-* which gave the least room at ff and res low, where the PMOS overdrive is
-* largest, and put the output cascode in triode at ss, 85 C and res high.
+* At ff and 85 C the low-threshold main devices leave no wide-swing window,
+* and the input cascode of mirror 2 sinks into triode with its channel
+* charge on mid. The diode runs at about four times the cascodes' density,
+* so part of the drop follows their overdrive, and 20 kOhm adds a floor for
+* the ss corner, where the devices sit near weak inversion. The 40 kOhm drop
+* at 10 uA that it replaces left the least room at ff with res low.
 XMn2_1 vbpc  vbn  npc  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ about 4.5 uA, one 4/2 unit in 2 by 1
 XMn2_2 npc   vbn  vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpc  vbpc  vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 9 times the cascodes' current density, about 0.1 V of room for the main devices at 1.62 V
+XRpc  vdda  pcs  vssa sky130_fd_pr__res_high_po_1p41 w=1.41 l=84.72                 $ 20 kOhm, two R1 units in length
+XMpc  vbpc  vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 3.6 times the cascodes' current density, swept from 2/2 to 2/5 with and without the resistor
 XMct  vbpc  pd_n vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long regular PMOS tie, low leakage
 
 * ---------------------------------------------------------------- divider gate bias
