@@ -128,9 +128,20 @@ XMtr  mid   vtr    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as
 
 * The fixed pull balances the trim at its preset, so mirror 2 keeps its 60 uA
 * and its modulation index. Taking the trim out of mirror 2's diode instead
-* raised the amplifier's H2 by 1.5 dB at 52 uA.
-XMpl_1 mid  vbn    pl   vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 5 uA, two 10 uA units in series
-XMpl_2 pl   vbn    vssa vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* raised the amplifier's H2 by 1.5 dB at 52 uA. The eight-unit stack lifts
+* the trim by about 1 uA at every corner. Once mirror 2's ratio error at ff
+* was removed, the trim settled at 3.5 uA at the fast corner, where the loop
+* crossed at 18.5 kHz.
+XMpl_1  mid  vbn    pl    vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 4.5 uA, two 10 uA units in series
+XMpl_2  pl   vbn    vssa  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_3  mid  vbn    pls1  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 1 uA more, eight units in series
+XMpl_4  pls1 vbn    pls2  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_5  pls2 vbn    pls3  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_6  pls3 vbn    pls4  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_7  pls4 vbn    pls5  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_8  pls5 vbn    pls6  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_9  pls6 vbn    pls7  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpl_10 pls7 vbn    vssa  vssa sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- preset
 * caetone_hold presets vtr to vbp and then sets it from the follower's
