@@ -566,6 +566,153 @@ amplitude to grow from, and the same slip moved the frequency out of its
 row. The nominal circuit starts at every corner, crossing and sample run.
 The fault stands in ``signoff/pending`` as a listed miss.
 
+3.52 Mirror 2 at the tone crest at ff, 1.62 V and 85 C
+------------------------------------------------------
+
+At ff, 1.62 V and 85 C with res and cap low, THD read -37.1 dBc with the
+tone DC at 0.630 V. A copy of osc at that crossing on the schematic core,
+saving the output stage's drain-source voltages, saturation voltages and
+currents, read the devices below (osc -37.9 dBc in that copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain-source voltage
+     - Saturation voltage
+     - Reading
+   * - output device of mirror 2
+     - 0.29 V at the crest
+     - 0.30 V
+     - triode at the crest, output conductance 12 to 63 uS a unit over a cycle
+   * - input cascode of mirror 2
+     - 0.11 to 0.27 V
+     - 0.35 to 0.38 V
+     - triode over the whole cycle
+   * - output cascode
+     - 0.39 V at the crest
+     - 0.35 V
+     - at the edge at the crest
+   * - sink
+     - 0.32 V at the trough
+     - 0.21 V
+     - output conductance 0.5 to 1.8 uS a unit
+
+Split by device currents, mirror 2's ratio gave -40.2 dBc of the output,
+the stages ahead of mid -42.3 dBc and the sink -42.2 dBc, nearly opposite
+in phase to the other two. The wide-swing cascode has a window only while
+the threshold of the main devices exceeds the overdrive of the cascodes.
+At ff and 85 C the low-threshold main devices sit at 0.21 V against about
+0.3 V of cascode overdrive at 30 uA a 12/1 unit, and the 40 kOhm drop gave
+the main devices 0.33 V with res low, so the crest took the output device
+into triode and the input cascode never left it.
+
+Each cascode of mirror 2 is now two 12/1 units (14 at the output, 4 at the
+input), which lowers their overdrive by about 0.1 V at the same main
+devices. The diode side's cascode cannot be saturated at ff and 85 C even
+so, and its channel charge on mid, which swings 54 mV, then carries a
+second harmonic (3.53). The attempts are given below. The figures are from
+osc on the extracted core at the crossing named, unless they say
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 28 28 16
+
+   * - Cause found in the waveforms
+     - Change
+     - THD, dBc
+     - Result
+   * - Output device of mirror 2 in triode at the crest, input cascode in
+       triode
+     - Cascodes of mirror 2 at twice the width
+     - -39.9 at ff, 1.62 V, 85 C (schematic, from -37.9), mirror 2's
+       share -46.1
+     - kept
+   * - Room of the main devices set by the res corner
+     - vbpc from a 2/5 diode at 4.5 uA instead of 40 kOhm at 10 uA
+     - -38.5 at ff, 1.62 V, 85 C
+     - kept, its size changed below
+   * - Input cascode deep in triode at ff and 85 C (3.53)
+     - Diode of 2/4
+     - -40.0 at ff, 1.62 V, 85 C, -41.9 at fast
+     - fast worse, changed
+   * - Same
+     - Diode of 2/2 below 20 kOhm
+     - -41.7 at ff, 1.62 V, 85 C, -43.2 at fast (-43.4 with the pull of
+       3.54), -47.0 at slow, -41.6 at ss, 1.62 V, -20 C with res low
+     - kept
+
+The typical corner reads -48.9 dBc (from -47.0) with the pull of 3.54.
+The slow corner lost
+2.6 dB and ss, 1.62 V, -20 C with res low 0.9 dB, because the drop that
+keeps the input cascode near saturation at ff leaves the main devices less
+room near weak inversion. The frequency at the default code moved from
+2.002 to 2.003 MHz at typical and from 2.394 to 2.374 MHz at ff, 1.62 V,
+85 C.
+
+3.53 Cascode bias of mirror 2 against the input cascode in triode
+-----------------------------------------------------------------
+
+The bias of vbpc was chosen with the amplifier alone on the network, in an
+open-loop transient of the loop_ac arrangement with vctl and the trim held
+(a private deck, not a bench of the project), which reads the amplifier's
+own harmonics in about 15 s a corner. The diode was swept from 2/5 to 2/2,
+with and without 10 to 40 kOhm in series, on the extracted amplifier.
+Wherever the drop kept the input cascode near saturation at ff and 85 C,
+H2 fell, even with the main devices below their modelled saturation
+voltage, and the slow corner lost what ff gained. The 2/2 diode below
+20 kOhm gives -46.0, -47.6, -50.2, -49.3 and -50.0 dBc of the amplifier's
+own H2 at ff 1.62 V 85 C, fast, typical, slow and ss 1.62 V 85 C, against
+-44.3, -45.9, -51.3, -51.8 and -49.6 dBc with the 2/4 diode alone. The
+split at ff, 1.62 V, 85 C (schematic) reads the input cascode's share at
+mid at about -65 dBc, from -50 dBc with the 2/5 diode.
+
+The changes below were tried on the same arrangement and not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Own H2, dBc
+     - Reason
+   * - 1 pF from vbpc to vdda
+     - -44.6 at ff 1.62 V 85 C, -46.7 at fast, from -45.8 and -48.1
+     - vbpc's own swing lowers H2
+   * - Input cascode back to 2 units with 14 at the output
+     - -31.5 at ff 1.62 V 85 C
+     - the diode side's main device enters triode
+   * - Both cascodes at 12/0.5
+     - -43.0 at ff 1.62 V 85 C
+     - the output cascode's lower output resistance
+   * - Main devices of mirror 2 at 12/0.35 or twice as many
+     - -46.8 and -50.5 at typical, from -52.3
+     - mirror 2's share, and twice the capacitance at mid
+   * - Main devices of mirror 2 regular-threshold
+     - not run
+     - mid falls to 0.37 V at slow and mirror 1's cascode leaves saturation
+
+3.54 Bias power and the trim's balance
+--------------------------------------
+
+The vbpc and vb_div branches of the bias carried a 10 uA unit each and now
+carry about 4.5 uA, as series pairs of the same units. vb_div keeps its
+level within 6 mV because its diode is a series pair too. A 1 pF MIM
+capacitor from vb_div to vdda holds the coupling of the steer node onto
+vb_div, which would otherwise double with the branch's impedance and add
+about 1 dB of H2 (the open-loop arrangement of 3.53). Power at typical
+read 0.801 mW, from 0.821 mW (osc, extracted), so the two branches give
+about 20 uW. With the pull below it reads 0.803 mW. The 40 samples of
+``make mismatch-long`` were not rerun.
+
+Once mirror 2's ratio error at ff was removed, the trim settled at 3.5 uA
+instead of 5.1 uA at the fast corner, where res low also asks more current
+of mirror 2, and the tone DC loop crossed at 18.5 kHz. A stack of eight
+units beside the pull's series pair lifts the trim by about 1 uA at every
+corner, and dcloop_ac reads 21.2 to 34.2 kHz and 60.6 to 72.4 degrees. A
+lift of 1.4 uA gave 22.1 kHz and 59.8 degrees at slow, so the window of the
+DC loop's gain over the corners is narrow.
+
 4 Harmonics by stage
 ====================
 
