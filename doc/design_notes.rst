@@ -644,10 +644,9 @@ schematic.
      - kept
 
 The typical corner reads -48.9 dBc (from -47.0) with the pull of 3.54.
-The slow corner lost
-2.6 dB and ss, 1.62 V, -20 C with res low 0.9 dB, because the drop that
-keeps the input cascode near saturation at ff leaves the main devices less
-room near weak inversion. The frequency at the default code moved from
+The slow corner lost 2.6 dB and ss, 1.62 V, -20 C with res low 0.9 dB,
+because the drop that keeps the input cascode near saturation at ff leaves
+the main devices less room near weak inversion. The frequency at the default code moved from
 2.002 to 2.003 MHz at typical and from 2.394 to 2.374 MHz at ff, 1.62 V,
 85 C.
 
@@ -696,8 +695,9 @@ The changes below were tried on the same arrangement and not kept.
 --------------------------------------
 
 The vbpc and vb_div branches of the bias carried a 10 uA unit each and now
-carry about 4.5 uA, as series pairs of the same units. vb_div keeps its
-level within 6 mV because its diode is a series pair too. A 1 pF MIM
+carry about 4.5 uA, each sunk by a series pair of the same 4/2 units.
+vb_div keeps its level within 6 mV because its diode is a series pair of
+its 4/0.5 unit too. A 1 pF MIM
 capacitor from vb_div to vdda holds the coupling of the steer node onto
 vb_div, which would otherwise double with the branch's impedance and add
 about 1 dB of H2 (the open-loop arrangement of 3.53). Power at typical
