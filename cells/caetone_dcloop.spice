@@ -132,7 +132,7 @@ XMob_4 ob3  pb  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.
 * C_dc sits between the trim gate and vdda, so a supply step leaves the
 * trim current alone. gm 0.34 uS against 38 to 46 uS of trim and 32 kOhm
 * from mid to the tone cross near 25 kHz with 63 degrees or more.
-XCdc  vtr   vdda   sky130_fd_pr__cap_mim_m3_1 w=33.1 l=33.1                 $ 2.2 pF, at 4 pF the loop crossed at 14 to 19 kHz
+XCdc  vtr   vdda   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6                 $ 2.4 pF: 58 degrees at slow with 2.2 pF once the pull rose, 14 to 19 kHz at 4 pF
 XMtr  mid   vtr    vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ one 5 uA PMOS unit of the input bias, into mid
 
 * The fixed pull balances the trim at its preset, so mirror 2 keeps its 60 uA
