@@ -22,9 +22,9 @@ XMbn   vbn  vbn  0    0    sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1
 Ibp    vbp  0   10u
 XMbp1  vbp  vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbp2  vbp  vbp  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Ibc    vbpc 0   10u
-Rbc    vdda pcs 40k
-XMbc   vbpc vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ibc    vbpc 0   4.5u
+Rbc    vdda pcs 20k
+XMbc   vbpc vbpc pcs  vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- amplifier and its loads
 * The divider's share of mid is a 12 uA sink, its pair sources are held at
