@@ -560,12 +560,13 @@ carries 2 pF, and the divider stays on in power-down.
 ---------------------------------------
 
 With the planted fault that draws mirror 1 8 um wide, osc ran without a
-figure in the sign-off run. The tone decayed after the kick while vctl
-climbed from 1.11 to 1.35 V over 45 us, so no settled cycle was left to
-measure. Before the hold, the network's DC ringing gave the start a larger
-amplitude to grow from, and the same slip moved the frequency out of its
-row. The nominal circuit starts at every corner, crossing and sample run.
-The fault stands in ``signoff/pending`` as a listed miss.
+figure in the sign-off run of the first hold. The tone decayed after the
+kick while vctl climbed from 1.11 to 1.35 V over 45 us, so no settled cycle
+was left to measure, and the fault read as an error of function_typical
+rather than a miss of it. Once the kick came from go and the divider gate
+sat at its preset through the hold (3.49), the tone started with the fault
+planted and osc read 1.468 MHz at typical, so function_typical catches the
+slip (faults check of the sign-off run, .ci/run on a clean clone).
 
 3.49 Start from a one-edge kick
 ------------------------------
@@ -811,10 +812,14 @@ about 20 uW. With the pull below it reads 0.803 mW. The 40 samples of
 Once mirror 2's ratio error at ff was removed, the trim settled at 3.5 uA
 instead of 5.1 uA at the fast corner, where res low also asks more current
 of mirror 2, and the tone DC loop crossed at 18.5 kHz. A stack of eight
-units beside the pull's series pair lifts the trim by about 1 uA at every
-corner, and dcloop_ac reads 21.2 to 34.2 kHz and 60.6 to 72.4 degrees. A
+units beside the pull's series pair lifted the trim by about 1 uA at every
+corner, and dcloop_ac read 21.2 to 34.2 kHz and 60.6 to 72.4 degrees. A
 lift of 1.4 uA gave 22.1 kHz and 59.8 degrees at slow, so the window of the
-DC loop's gain over the corners is narrow.
+DC loop's gain over the corners is narrow. The pull that was kept is the
+7.5 uA of 3.58, which the trim range at ss, 1.62 V and -20 C asked for.
+With it and C_dc of 2.2 pF, dcloop_ac read 58.3 degrees at 37.4 kHz at
+slow, and C_dc of 2.4 pF gives 60.5, 66.2 and 72.3 degrees at 34.7, 28.8
+and 22.1 kHz at slow, typical and fast.
 
 3.55 Envelope step and the DC target
 ------------------------------------
@@ -1021,6 +1026,21 @@ The fixed pull is now 7.5 uA, a pair and a stack of four of the same
 every one inside 0.62 V +-15 mV, with the tone still tracking vtgt as its
 power-up kick decays (3.55). The extra 2.5 uA of trim costs about 4.5 uW
 at typical.
+
+3.59 Run time of the sign-off
+-----------------------------
+
+The drift bench searched its code one run at a time, eight runs of 25 us in
+a row, about 15 minutes at typical on its own, which made it the longest
+single job of the sign-off run. It now runs every code that the next two
+search decisions can ask for side by side, three at a time, then the cold
+and hot runs together. The same code and figures came out in 9.3 minutes
+(signoff sim drift at typical, before and after). The model search of trim
+had slowed thirty times once the kick came from go, because a derivative of
+V(go) carried the bridge's solver noise into the model's states (the model's
+kick now follows the saturated logic level). trim's run of the transistors
+stops at 40 us and is measured over 30 to 40 us, since wake is near
+10 us or less at every corner.
 
 4 Harmonics by stage
 ====================
