@@ -38,8 +38,8 @@ hold sit on the tone and on mid and are left out of the drawing below.
    |  bias  |--> bias nets, vb_div, vpre           | caetone_ctrl             |
    +--------+        |                             | sequencer, code, search  |
                      |                             +--+-----+-----+------^----+
-   +-------------+  vctl  +---------+            pd_n |  go,| code|      | osc
-   |    integ    |------->|   div   |<--- steer       |  kick     |      |
+   +-------------+  vctl  +---------+            pd_n |   go| code|      | osc
+   |    integ    |------->|   div   |<--- steer       |     |     |      |
    | OTA, C_int, |        +---------+     mid         |     |     | +----+----+
    | R_z, preset |                         |          |     |     | |   cmp   |
    +------^------+                  +------+-------+  |     |     | +----^----+
@@ -119,10 +119,8 @@ The analog core (caetone_core) has the pins below.
      - enable of every analog block
    * - go
      - in
-     - releases vctl from its preset
-   * - kick
-     - in
-     - one clock pulse that starts the tone
+     - releases the tone's hold and vctl's preset, and its rising edge
+       kicks the tone
    * - c0 to c4
      - in
      - capacitor code, c4 the most significant bit, a higher code gives a
@@ -165,9 +163,13 @@ The control logic (caetone_ctrl) has the pins below.
    * - osc
      - in
      - comparator output through a kit inverter
-   * - pd_n, go, kick
+   * - pd_n, go
      - out
      - sequence to the core
+   * - kick
+     - out
+     - one clock pulse as the tone is released, which starts a requested
+       search
    * - code[4:0]
      - out
      - trial code during a search, the kept code otherwise
@@ -208,9 +210,9 @@ specification's.
    * - Frequency at the default code 11
      - extracted (osc)
      - 1.93 to 2.07 at typical
-     - 2.002
-     - 1.684
-     - 2.389
+     - 2.001
+     - 1.676
+     - 2.383
      - MHz
    * - Code chosen by the search on the model
      - model (trim)
@@ -222,142 +224,149 @@ specification's.
    * - Frequency error at the chosen code
      - extracted (trim)
      - -3.5 to 3.5
-     - 0.08
-     - -0.43
-     - 0.88
+     - 0.04
+     - -1.13
+     - 0.75
      - %
    * - Model against transistors at the chosen code
      - model and extracted (trim)
      - -1.5 to 1.5
-     - -0.00
-     - 0.08
-     - -0.03
+     - 0.10
+     - 0.37
+     - 0.04
      - %
    * - Settled amplitude at the default code
      - extracted (osc)
      - 282 to 318
-     - 297.9
-     - 296.2
-     - 305.3
+     - 297.8
+     - 296.6
+     - 305.5
      - mV
    * - Settled amplitude at the chosen code
      - extracted (trim)
      - 282 to 318
-     - 297.9
-     - 299.0
-     - 301.3
+     - 297.4
+     - 299.8
+     - 300.8
      - mV
    * - THD at the default code
      - extracted (osc)
      - at most -40
-     - -47.0
-     - -49.6
-     - -42.7
+     - -48.6
+     - -46.7
+     - -43.2
      - dBc
    * - THD at the chosen code
      - extracted (trim)
      - at most -40
-     - -47.0
-     - -48.2
+     - -48.6
+     - -46.0
      - -43.6
      - dBc
    * - Wake-up with a stored code, to 5 % of final amplitude
      - extracted (wake)
      - at most 20
-     - 8.9
-     - 11.0
-     - 16.8
+     - 9.0
+     - 9.0
+     - 3.6
      - us
    * - Start from power-up at the default code
      - extracted (osc)
      - at most 30
-     - 10.9
-     - 15.3
-     - 17.1
+     - 10.7
+     - 11.4
+     - 5.3
      - us
    * - Full start-up including calibration
      - model (trim)
      - at most 120
-     - 80.1
-     - 83.0
-     - 80.3
+     - 80.2
+     - 83.5
+     - 80.5
      - us
    * - Overshoot after a 10 % envelope step
      - extracted (step)
      - at most 20
-     - 4.6
-     - 19.7
-     - 5.9
+     - 5.2
+     - 13.7
+     - 0.3
      - %
    * - Gain margin of the amplifier, network opened
      - extracted (loop_ac)
      - at least 10
-     - 53.4
-     - 55.9
-     - 54.0
+     - 53.3
+     - 56.7
+     - 52.2
      - dB
    * - DC gain of the positive-feedback path
      - extracted (latch)
      - at most 0.5
-     - 0
      - 6e-11
-     - 2e-10
+     - 0
+     - 1e-10
      -
    * - Enabled power of the analog blocks
      - extracted (osc)
      - at most 0.85 at typical
-     - 0.821
+     - 0.805
      -
      -
-     -
+     - mW
    * - Power-down current of the analog blocks
      - extracted (pd)
      - at most 1 at fast
      -
      -
-     -
-     -
+     - 0.598
+     - uA
    * - Tone DC level
      - extracted (osc)
      - 0.605 to 0.635 (project row)
-     - 0.61
-     - 0.618
-     - 0.618
-     - 0.628
+     - 0.622
+     - 0.626
+     - 0.631
+     - V
    * - One search step, count against the measured period
      - extracted with the logic (cosim)
      - at most 1 at typical
-     - 0.64
+     - 0.77
      -
      -
-     -
+     - counts
    * - Phase margin of the tone DC loop
      - extracted (dcloop_ac)
      - at least 60 (project row)
-     - 68.6
-     - 62.9
-     - 70.8
+     - 66.2
+     - 60.5
+     - 72.3
      - deg
+   * - Crossover of the tone DC loop
+     - extracted (dcloop_ac)
+     - 20 to 100 (project row)
+     - 28.8
+     - 34.7
+     - 22.1
+     - kHz
    * - Start landing after go, against the settled amplitude
      - extracted (wake)
      -
-     - 56
-     - 40
-     - 77
+     - 89.8
+     - 86.0
+     - 114.2
      - %
    * - Frequency drift, -20 to 85 C after a 27 C trim (stretch)
      - extracted (drift)
      - -4 to 4
-     - -3.99
+     - -3.75
      -
      -
-     -
+     - %
 
 A blank cell is a corner where the row is not judged. Under mismatch, 8
-fixed-seed samples of osc at typical give an amplitude of 291.4 to 300.4 mV,
-a THD of -50.2 to -43.5 dBc and a tone DC of 0.615 to 0.620 V, so every
-sample is within its limits. A longer run of 40 samples (make
-mismatch-long) gives -51.5 to -41.6 dBc and 0.615 to 0.627 V.
+fixed-seed samples of osc at typical give an amplitude of 294.6 to 303.1 mV,
+a THD of -50.0 to -44.2 dBc, a tone DC of 0.620 to 0.625 V and a power of
+0.793 to 0.823 mW, so every sample is within its limits. The longer run of
+40 samples (make mismatch-long) is given in the design review.
 
 The logic's own figures come from the same run. The logic bench counts no
 failure over 17 search cases on the model, the reset test in Icarus finds no
@@ -408,11 +417,12 @@ periods stretch with the tone, which the code range takes from about 1.2 to
      - Action
    * - power-up
      - 30 reference cycles, 1.5 us
-     - pd_n rises with en, the bias settles and vctl is held low, so the
-       network's DC step dies out
+     - pd_n rises with en, the bias settles, vctl sits at vpre and the
+       hold's follower clamps the tone to its DC target
    * - release
      - 1 reference cycle
-     - go rises, vctl is released from vpre and kick steps the tone
+     - go rises, the follower lets the tone go, vctl is released from vpre
+       and the edge of go, buffered on vdda, steps the tone through 1.1 pF
    * - trial, 5 times
      - 2 tone edges and 16 periods, about 9 us
      - the trial bit, most significant first, is kept when the count is
@@ -460,9 +470,9 @@ leaf alone. The areas are given below.
      - Area
      - Devices
    * - caetone_amp
-     - 102.0 x 346.8 um
-     - 35 381 um2
-     - 196
+     - 102.0 x 368.5 um
+     - 37 600 um2
+     - 205
    * - caetone_rect
      - 49.5 x 372.3 um
      - 18 422 um2

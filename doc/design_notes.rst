@@ -569,7 +569,7 @@ planted and osc read 1.468 MHz at typical, so function_typical catches the
 slip (faults check of the sign-off run, .ci/run on a clean clone).
 
 3.49 Start from a one-edge kick
-------------------------------
+-------------------------------
 
 The wake runs of the previous release (wake at typical, slow and fast, with
 the divider gate, C_int, vrect and the hold's nodes saved) showed two causes
@@ -1331,8 +1331,13 @@ corner is 1.8 dB short of the target. The 8 mismatch samples read -51.1 to
      - 9.6 / 11.3 / 16.7
      - met, near 10 us at typical and slow
 
-The last line is from wake before the rectifier's NMOS mirror and C_p
-changed. The sign-off run reads 7.7, 10.0 and 16.6 us.
+The third line is from wake before the rectifier's NMOS mirror and C_p
+changed, and the sign-off run of that release read 7.7, 10.0 and 16.6 us.
+With the tone DC loop and the hold, wake read 8.9, 11.0 and 16.8 us and the
+start landed at 56, 40 and 77 %. The one-edge kick from go, the divider
+gate at its preset through the hold and the start boost (3.49) bring the
+sign-off run of this release to 9.0, 9.0 and 3.6 us, with the start at
+89.8, 86.0 and 114.2 % after mirror 2's cascode change (3.52).
 
 7.3 Amplitude over corners and mismatch
 ---------------------------------------
@@ -1514,6 +1519,13 @@ at the chosen code, on the extracted core.
        0.630 V. Chosen code not rerun
      - better at three crossings and under mismatch, worse by 3 dB at ff,
        1.62 V and 85 C
+   * - Mirror 2's output device out of saturation at the crest and its
+       input cascode in triode at ff, 1.62 V and 85 C (3.52)
+     - Mirror 2's cascodes at half their current density, vbpc from a 2/2
+       diode below 20 kOhm (3.52, 3.53)
+     - -41.9, -54.0, -41.8 and -49.6 dBc, and -53.8 dBc at code 1 (make
+       crossings and make trim-crossings of this release)
+     - met at every crossing and at both chosen codes
 
 At ff, 1.62 V and 85 C the DC was 0.59 V before the loop, and the loop
 lifts it to 0.63 V, where the amplifier's own H2 rises from -44.6 to
@@ -1537,29 +1549,22 @@ was not traced further. With mismatch at ss, 1.62 V and -20 C and res low,
 
 The items below are known and not yet fixed.
 
-* THD at the fast corner, -42.7 dBc, is short of the -44 dBc target.
-  Mirror 1 and mirror 2 are its largest shares there (section 4), and the
-  Wien network's weak selectivity at twice the tone lifts them into the
-  tone.
-* The tone DC target of 0.62 V is too high for ff, 1.62 V and 85 C, where
-  THD reads -37.1 dBc (section 7.5). A target near 0.59 V is the next
-  step, to be run at every crossing and under mismatch.
-* Under 8 samples at ss, 1.62 V and -20 C with res low, the tone DC spreads
-  0.590 to 0.632 V, against 0.615 to 0.627 V for 40 samples at typical.
-  The cause was not traced.
-* The DC loop crosses at 13.6 kHz at ss, 1.62 V and -20 C with res low,
-  and keeps 58.0 degrees at ff, 1.98 V and 85 C with res high (make
-  crossings). Its gain follows the res corner through the tone's 10 kOhm
-  and the trim's gm, a spread of 2.3 times.
-* The DC target follows vref, so the envelope step also steps the DC by
-  62 mV, which the loop settles over 25 us or more. At the slow corner the
-  step reads 19.7 % against 20 %, and at the two hot crossings at 1.62 V
-  34.7 and 36.2 %.
-* The start still lands at 41 to 77 % of the settled amplitude, and wake
-  at the fast corner is 16.7 us against the 12 us aim. The kick is a
-  50 ns pulse whose edges mostly cancel, and the amplitude loop pulls the
-  start to about 190 mV after it.
-* Power at typical is 0.821 mW against 0.85 mW, and the 40 samples of
-  ``make mismatch-long`` read 0.787 to 0.852 mW. The fixed pull that
-  balances the trim costs about 9 uW.
-* The stretch row drift reads -4.18 % against +-4 % (before the DC loop).
+* THD at the fast corner is short of the -44 dBc target (sign-off run).
+  Mirror 2's own H2 is its largest share there, and the Wien network's weak
+  selectivity at twice the tone lifts it into the tone.
+* The start lands high at the fast corner (140 % of the settled amplitude)
+  because the preset, a DC replica of the divider, sits 22 mV above the
+  vctl that holds 300 mV there, and the kick follows vdda (3.49).
+* With the bias edge 0.5 us late at the slow corner, C_int is still 0.23 V
+  short of vpre at go, the kicked tone decays and no settled tone is left
+  by 35 us (design review, section 5.1).
+* The DC loop's gain follows the trim current, which the res corner sets
+  (3.57), so its crossover spreads more than eight times over the
+  crossings at vctl = vpre. Its margins at the three corners are thin
+  (60.5 degrees at slow, 22.1 kHz at fast).
+* The tone DC target tap takes 50 us to forget the kick of the vdda ramp,
+  so osc reads the tone DC a few millivolts above the target at 40 to
+  50 us (3.55). At ff, 1.62 V and 85 C it reads 0.634 V against 0.635 V.
+* The amplitude at the crossings reaches 290.9 and 311.9 mV, outside
+  300 mV +-3 %.
+* The stretch row drift reads -4.01 % against +-4 %.

@@ -7,8 +7,8 @@ current rectifier, a five-transistor OTA integrator and an NMOS current
 divider that steers loop current away from the network, so the amplitude is
 set by a 0.9 V reference and a ratio of res_high_po resistors. A slow loop
 holds the tone's DC at 20/29 of the same reference by a trim current into
-mirror 2, and a follower clamps the tone to that level until the kick
-starts it. SystemVerilog
+mirror 2, and a follower clamps the tone to that level until go releases
+it and kicks it. SystemVerilog
 control logic sequences each enable and searches the 5-bit capacitor code
 by successive approximation against a 20 MHz reference.
 
@@ -27,7 +27,7 @@ is not met stands in `signoff/pending`.
   +---v----+         |                             +----v-------v----v------v---+
   |  bias  |--> bias nets, vb_div, vpre            |  caetone_ctrl (SV, d_cosim) |
   +--------+         |                             +--+-----+------+------^-----+
-                     |                               pd_n  go,kick code   | osc
+                     |                               pd_n   go   code   | osc
   +-------------+  vctl  +---------+                  |     |      |      |
   |    integ    |------->|   div   |<--- steer        |     |      | +----+----+
   | OTA, C_int, |        +---------+     mid          |     |      | |   cmp   |
@@ -58,50 +58,45 @@ Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and -20 C, fast is ff,
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| freq_error | trim.freq_error_pct | -3.5 to 3.5 % | 0.08 | -0.43 | 0.88 | met |
-| model_agreement | trim.model_error_pct | -1.5 to 1.5 % | -0.00 | 0.08 | -0.03 | met |
-| startup_calibrated | trim.startup_us | at most 120 us | 80.1 | 83.0 | 80.3 | met |
-| function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.002 | | | met |
-| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 297.9 | 296.2 | 305.3 | met |
-| thd | osc.thd_dbc | at most -40 dBc | -47.0 | -49.6 | -42.7 | met |
-| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -47.0 | -49.6 | -42.7 | missed at every corner |
-| thd_margin (project) | osc.thd_dbc | at most -44 dBc | -47.0 | -49.6 | -42.7 | missed at fast |
-| startup | osc.start_us | at most 30 us | 10.9 | 15.3 | 17.1 | met |
-| power | osc.power_mw | at most 0.85 mW | 0.821 | | | met |
-| wake | wake.wake_us | at most 20 us | 8.9 | 11.0 | 16.8 | met |
-| pd_current | pd.ipd_ua | at most 1 uA | | | 0.412 | met |
-| envelope_step | step.overshoot_pct | at most 20 % | 4.6 | 19.7 | 5.9 | met |
-| amp_stability | loop_ac.hf_margin_db | at least 10 dB | 53.4 | 55.9 | 54.0 | met |
-| no_latch | latch.dc_loop_gain | at most 0.5 | 0 | 5.6e-11 | 2.2e-10 | met |
-| cosim_step | cosim.count_error | at most 1 count | 0.64 | | | met |
+| freq_error | trim.freq_error_pct | -3.5 to 3.5 % | 0.04 | -1.13 | 0.75 | met |
+| model_agreement | trim.model_error_pct | -1.5 to 1.5 % | 0.10 | 0.37 | 0.04 | met |
+| startup_calibrated | trim.startup_us | at most 120 us | 80.2 | 83.5 | 80.5 | met |
+| function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.001 | | | met |
+| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 297.8 | 296.6 | 305.5 | met |
+| thd | osc.thd_dbc | at most -40 dBc | -48.6 | -46.7 | -43.2 | met |
+| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -48.6 | -46.7 | -43.2 | missed at every corner |
+| thd_margin (project) | osc.thd_dbc | at most -44 dBc | -48.6 | -46.7 | -43.2 | missed at fast |
+| startup | osc.start_us | at most 30 us | 10.7 | 11.4 | 5.3 | met |
+| power | osc.power_mw | at most 0.85 mW | 0.805 | | | met |
+| wake | wake.wake_us | at most 20 us | 9.0 | 9.0 | 3.6 | met |
+| pd_current | pd.ipd_ua | at most 1 uA | | | 0.598 | met |
+| envelope_step | step.overshoot_pct | at most 20 % | 5.2 | 13.7 | 0.3 | met |
+| amp_stability | loop_ac.hf_margin_db | at least 10 dB | 53.3 | 56.7 | 52.2 | met |
+| no_latch | latch.dc_loop_gain | at most 0.5 | 5.6e-11 | 0 | 1.1e-10 | met |
+| cosim_step | cosim.count_error | at most 1 count | 0.77 | | | met |
 | logic_bench | logic.failures | 0 | 0 | | | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | met |
 | flow_violations | flow.violations | 0 | 0 | | | met |
 | flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.750 | | | met |
 | flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.089 | | | met |
-| drift (stretch) | drift.drift_pct | -4 to 4 % | -3.99 | | | met |
+| drift (stretch) | drift.drift_pct | -4 to 4 % | -3.75 | | | met |
 
 A blank cell is a corner where the row is not judged. trim fits the model to
 block runs of the transistors at its corner, runs the search on the model
 through d_cosim and runs the transistors at the chosen code (11, 4 and 20 at
-typical, slow and fast). At that code the amplitude reads 297.9, 299.0 and
-301.3 mV and THD -47.0, -48.2 and -43.6 dBc, which the project's rows
-calibrated_amplitude and calibrated_thd hold to the same limits. The
-envelope step at the slow corner holds its limit by 0.3 %, because the DC
-target follows the vref step and the DC settles slowly after it (design
-notes, section 8).
+typical, slow and fast). At that code the amplitude reads 297.4, 299.8 and
+300.8 mV and THD -48.6, -46.0 and -43.6 dBc, which the project's rows
+calibrated_amplitude and calibrated_thd hold to the same limits.
 
 Over 8 fixed-seed mismatch samples of osc at typical, the amplitude runs
-from 291.4 to 300.4 mV, THD from -50.2 to -43.5 dBc and the tone DC from
-0.615 to 0.620 V, so amplitude_mismatch, thd_mismatch and the project's
-tone_dc_mismatch are met. With 40 samples (`make mismatch-long`, outside
-CI, run on the same circuit) THD reads -51.5 to -41.6 dBc and the tone DC
-0.615 to 0.627 V, where the previous release missed -40 dBc in 2 samples
-at a DC spread of 55 mV. Power reads 0.787 to 0.852 mW over those samples.
-The run ends SIGNOFF OPEN on the project's rows thd_margin and
-thd_margin_mismatch (THD at most -44 dBc, -42.7 dBc at fast and -43.5 dBc
-in one sample) and on two listed misses of the planted faults (below). What is not met at the corner crossings and in the start stands in
-`signoff/pending`. The stretch row thd_fine is printed as a note.
+from 294.6 to 303.1 mV, THD from -50.0 to -44.2 dBc, the tone DC from
+0.620 to 0.625 V and power from 0.793 to 0.823 mW, so amplitude_mismatch,
+thd_mismatch and the project's tone_dc_mismatch and thd_margin_mismatch are
+met. The run ends SIGNOFF OPEN on the project's row thd_margin (-43.2 dBc at
+fast against -44 dBc) and on one listed miss of the planted faults (below).
+What is not met at the corner crossings, in the start and under the longer
+mismatch run stands in `signoff/pending`. The stretch row thd_fine is
+printed as a note.
 
 The project's own rows hold the local loops, the tone DC and the drawn
 leaves. Their figures are given below, from the same run and from the runs
@@ -110,31 +105,30 @@ signoff/caetone_div.toml, which also check DRC and LVS of each leaf.
 
 | Row | Configuration | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|---|
-| tone_dc | caetone | osc.tone_dc_v | 0.605 to 0.635 V | 0.618 | 0.618 | 0.628 |
-| dc_loop_margin | caetone | dcloop_ac.pm_deg | at least 60 deg | 68.6 | 62.9 | 70.8 |
-| dc_loop_crossover | caetone | dcloop_ac.ugf_mhz | 0.02 to 0.1 MHz | 0.025 | 0.031 | 0.023 |
+| tone_dc | caetone | osc.tone_dc_v | 0.605 to 0.635 V | 0.622 | 0.626 | 0.631 |
+| dc_loop_margin | caetone | dcloop_ac.pm_deg | at least 60 deg | 66.2 | 60.5 | 72.3 |
+| dc_loop_crossover | caetone | dcloop_ac.ugf_mhz | 0.02 to 0.1 MHz | 0.029 | 0.035 | 0.022 |
 | rect_loop_margin | caetone | rect_ac.pm_deg | at least 45 deg | 48.9 | 62.5 | 48.2 |
-| preset_stability | caetone | preset_ac.pm_deg | at least 45 deg | 106.4 | 116.4 | 98.9 |
-| buffer_stability | caetone | buffer_ac.pm_deg | at least 45 deg | 64.8 | 63.9 | 67.0 |
+| preset_stability | caetone | preset_ac.pm_deg | at least 45 deg | 106.0 | 112.7 | 98.7 |
+| buffer_stability | caetone | buffer_ac.pm_deg | at least 45 deg | 75.4 | 71.5 | 76.7 |
 | clamp_stability | caetone | clamp_ac.pm_deg | at least 45 deg | 52.9 | 52.8 | 62.9 |
-| amp_regulation | caetone_amp | reg_ac.pm_deg | at least 45 deg | 74.9 | 80.1 | 74.0 |
+| amp_regulation | caetone_amp | reg_ac.pm_deg | at least 45 deg | 74.9 | 80.2 | 74.0 |
 | rect_gain | caetone_rect | rect.gain_err_pct | -2 to 2 % | 0.17 | -0.22 | 0.58 |
 | rout_ratio | caetone_rect | rect.rout_units | 26.73 to 27.27 | 27.00 | 27.00 | 27.00 |
 | dc_into_mid | caetone_div | div.dc_error_pct | at most 10 % | 7.4 | 8.2 | 6.6 |
 
-osc also prints the amplifier's own H2 (-51.8, -58.0 and -46.5 dBc at
-typical, slow and fast) and H3 (-61.6, -56.9 and -74.5 dBc), and the ripple
-on vctl at the tone (1.48, 1.40 and 1.62 mV) and at twice the tone (0.80,
-0.93 and 0.66 mV). wake prints where the start lands, start_pct, the first
-three half-swings after go against the settled amplitude (56, 40 and 77 %).
-reg_ac prints the amplifier's input impedance at 2 MHz (26, 59 and 32 Ohm).
-The three leaves' configurations end SIGNOFF PASS with no DRC error and an LVS match. Their
-planted faults, a long regulation device in caetone_amp and resistor units
-drawn short in caetone_rect, are caught. In signoff/caetone.toml two
-planted faults are listed misses. loop_ac keeps its margin with the long
-regulation device. With mirror 1 drawn long, the tone dies after the kick
-and osc prints no figure, so the fault reads as an error of
-function_typical rather than a miss of it.
+osc also prints the amplifier's own H2 (-54.5, -53.2 and -47.3 dBc at
+typical, slow and fast) and H3 (-62.8, -56.0 and -67.4 dBc), and the ripple
+on vctl at the tone (1.49, 1.41 and 1.61 mV) and at twice the tone (0.80,
+0.94 and 0.66 mV). wake prints where the start lands, start_pct, the first
+three half-swings after go against the settled amplitude (89.8, 86.0 and
+114.2 %). reg_ac prints the amplifier's input impedance at 2 MHz (26, 59
+and 32 Ohm). The three leaves' configurations end SIGNOFF PASS with no DRC
+error and an LVS match. Their planted faults, a long regulation device in
+caetone_amp and resistor units drawn short in caetone_rect, are caught. In
+signoff/caetone.toml the long regulation device is a listed miss, because
+loop_ac keeps its margin with it. With mirror 1 drawn long, osc reads
+1.468 MHz at typical and function_typical catches the slip.
 
 The waveform and spectrum below come from osc at typical in the same run,
 drawn by `doc/plots.py` (`make plots`), which also draws the datasheet's
@@ -152,7 +146,7 @@ labelled on metal 4 in the top cell. The areas are given below.
 
 | Leaf | Size | Area | Devices |
 |---|---|---|---|
-| caetone_amp | 102.0 x 346.8 um | 35 381 um2 | 196 |
+| caetone_amp | 102.0 x 368.5 um | 37 600 um2 | 205 |
 | caetone_rect | 49.5 x 372.3 um | 18 422 um2 | 62 |
 | caetone_div | 35.8 x 41.5 um | 1 485 um2 | 16 |
 
@@ -206,8 +200,7 @@ below.
 | ibias | in | 10 uA reference current, sunk by the core, cut in power-down |
 | vref | in | 0.9 V amplitude reference |
 | pd_n | in | enable of every analog block, from the logic |
-| go | in | releases vctl from its preset |
-| kick | in | one clock pulse that starts the tone |
+| go | in | releases the tone's hold and vctl's preset, and its rising edge kicks the tone |
 | c0 to c4 | in | capacitor code, c4 is the most significant bit |
 | tone | out | the tone, 300 mV peak around 0.62 V |
 | osc | out | squared tone for the counter |
