@@ -512,28 +512,22 @@ is listed in ``signoff/pending`` or printed as a stretch row.
    * - Figure
      - Value
      - Note
-   * - THD at the corner crossings
-     - -37.1 dBc
-     - at ff, 1.62 V and 85 C with res and cap low, where the tone DC of
-       0.63 V is too high for the amplifier's headroom (design notes, 7.5)
-   * - Tone DC under mismatch at a crossing
-     - 0.590 to 0.632 V
-     - 8 samples at ss, 1.62 V and -20 C with res low, against 0.62 V
-       +-15 mV
-   * - Tone DC loop at the crossings
-     - 13.6 kHz and 58.0 degrees
-     - crossover with res low and margin with res high, against 20 kHz and
-       60 degrees
-   * - Envelope step at the crossings
-     - 36.2 and 34.7 %
-     - at the two hot crossings at 1.62 V, because the DC target follows the
-       vref step
-   * - Start landing and wake
-     - 40 to 77 %, 16.8 us
-     - against +-15 % of the settled amplitude and a 12 us aim
-   * - Power under mismatch
-     - 0.787 to 0.852 mW
-     - 40 samples at typical, against 0.85 mW in every sample
+   * - THD with margin at the fast corner
+     - -43.2 dBc
+     - against the project's -44 dBc, set by mirror 2's own H2
+   * - Start landing and wake at the crossings
+     - 68 to 115 %, 15.5 us
+     - against +-15 % of the settled amplitude and a 12 us aim, met at the
+       three corners (86.0 to 114.2 %, 3.6 to 9.0 us)
+   * - Wake with the bias edge 0.5 us late at slow
+     - no settled tone by 35 us
+     - C_int is still short of vpre at go and the kicked tone decays
+   * - Tone DC loop crossover at a crossing
+     - 18.0 kHz
+     - at ff, 1.62 V and 85 C with res low, against 20 kHz
+   * - Amplitude at the crossings
+     - 290.9 and 311.9 mV
+     - against 300 mV +-3 %
    * - THD, stretch
-     - -47.0, -49.6 and -42.7 dBc at typical, slow and fast
+     - -48.6, -46.7 and -43.2 dBc at typical, slow and fast
      - against -50 dBc

@@ -1040,7 +1040,10 @@ had slowed thirty times once the kick came from go, because a derivative of
 V(go) carried the bridge's solver noise into the model's states (the model's
 kick now follows the saturated logic level). trim's run of the transistors
 stops at 40 us and is measured over 30 to 40 us, since wake is near
-10 us or less at every corner.
+10 us or less at every corner. .ci/run on a clean clone then took 1678 s, from 2272 s, with
+the spec benches at 1166 s and the faults at 501 s. make crossings and
+make mismatch-long were running beside it at the lowest priority, so the
+figure is an upper bound.
 
 4 Harmonics by stage
 ====================
@@ -1552,9 +1555,13 @@ The items below are known and not yet fixed.
 * THD at the fast corner is short of the -44 dBc target (sign-off run).
   Mirror 2's own H2 is its largest share there, and the Wien network's weak
   selectivity at twice the tone lifts it into the tone.
-* The start lands high at the fast corner (140 % of the settled amplitude)
-  because the preset, a DC replica of the divider, sits 22 mV above the
-  vctl that holds 300 mV there, and the kick follows vdda (3.49).
+* The start lands within +-15 % at the three corners (86.0 to 114.2 % in
+  the sign-off run) but at 68 to 115 % at the crossings, and wake reads
+  15.5 us at ss, 1.62 V and 85 C. After the first swings the envelope dips
+  to 220 mV at typical and 135 mV at slow before the loop settles (wake
+  plot of the sign-off run). The preset is a DC replica of the divider and
+  cannot follow the gain that holds 300 mV, and the kick follows vdda
+  (3.49).
 * With the bias edge 0.5 us late at the slow corner, C_int is still 0.23 V
   short of vpre at go, the kicked tone decays and no settled tone is left
   by 35 us (design review, section 5.1).
