@@ -366,7 +366,8 @@ A blank cell is a corner where the row is not judged. Under mismatch, 8
 fixed-seed samples of osc at typical give an amplitude of 294.6 to 303.1 mV,
 a THD of -50.0 to -44.2 dBc, a tone DC of 0.620 to 0.625 V and a power of
 0.793 to 0.823 mW, so every sample is within its limits. The longer run of
-40 samples (make mismatch-long) is given in the design review.
+40 samples (make mismatch-long) reads -52.5 to -40.7 dBc, 0.619 to 0.626 V
+and 0.771 to 0.837 mW.
 
 The logic's own figures come from the same run. The logic bench counts no
 failure over 17 search cases on the model, the reset test in Icarus finds no

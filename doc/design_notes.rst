@@ -1027,6 +1027,11 @@ every one inside 0.62 V +-15 mV, with the tone still tracking vtgt as its
 power-up kick decays (3.55). The extra 2.5 uA of trim costs about 4.5 uW
 at typical.
 
+With mirror 2's cascode change of 3.52 merged, make mismatch-long read
+0.586 to 0.628 V for the same 8 samples, one sample again below the
+window, so the trim's range at this crossing depends on mirror 2's DC as
+well as on the pull. The case stands in ``signoff/pending``.
+
 3.59 Run time of the sign-off
 -----------------------------
 

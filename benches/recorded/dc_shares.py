@@ -42,8 +42,8 @@ def operating_deck(deck, lets, vctl):
     core_pins = "Xcore  ibias vref pd_n go c0 c1 c2 c3 c4 tone osc vdda 0 caetone_core"
     if core_pins not in deck or ".ends caetone_core" not in deck:
         raise SystemExit("dc_shares: the deck has no caetone_core in the expected form")
-    held = ["Xcore  ibias vref hpd hgo hkick hc0 hc1 hc2 hc3 hc4 tone osc vdda 0 caetone_core",
-            "Vhpd hpd 0 {vdd}", "Vhgo hgo 0 {vdd}", "Vhkick hkick 0 0"]
+    held = ["Xcore  ibias vref hpd hgo hc0 hc1 hc2 hc3 hc4 tone osc vdda 0 caetone_core",
+            "Vhpd hpd 0 {vdd}", "Vhgo hgo 0 {vdd}"]
     held += [f"Vh{pin} h{pin} 0 {level}" for pin, level in CODE_11.items()]
     deck = deck.replace(core_pins, "\n".join(held))
     deck = deck.replace(".ends caetone_core", f"Vhold vctl vssa {vctl}\n.ends caetone_core")

@@ -92,8 +92,11 @@ Over 8 fixed-seed mismatch samples of osc at typical, the amplitude runs
 from 294.6 to 303.1 mV, THD from -50.0 to -44.2 dBc, the tone DC from
 0.620 to 0.625 V and power from 0.793 to 0.823 mW, so amplitude_mismatch,
 thd_mismatch and the project's tone_dc_mismatch and thd_margin_mismatch are
-met. The run ends SIGNOFF OPEN on the project's row thd_margin (-43.2 dBc at
-fast against -44 dBc) and on one listed miss of the planted faults (below).
+met. With 40 samples (`make mismatch-long`, outside CI, run on the same
+circuit) THD reads -52.5 to -40.7 dBc, the tone DC 0.619 to 0.626 V and
+power 0.771 to 0.837 mW. The run ends SIGNOFF OPEN on the project's row
+thd_margin (-43.2 dBc at fast against -44 dBc) and on one listed miss of
+the planted faults (below).
 What is not met at the corner crossings, in the start and under the longer
 mismatch run stands in `signoff/pending`. The stretch row thd_fine is
 printed as a note.
