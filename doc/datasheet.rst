@@ -529,6 +529,13 @@ is listed in ``signoff/pending`` or printed as a stretch row.
    * - Amplitude at the crossings
      - 290.9 and 311.9 mV
      - against 300 mV +-3 %
+   * - THD with margin over 40 samples
+     - -40.7 dBc
+     - 3 of 40 samples at typical above the project's -44 dBc
+   * - Tone DC and THD under mismatch at a crossing
+     - 0.586 V, -39.4 dBc
+     - one of 8 samples each at ss, 1.62 V and -20 C with res low, against
+       0.62 V +-15 mV and -40 dBc
    * - THD, stretch
      - -48.6, -46.7 and -43.2 dBc at typical, slow and fast
      - against -50 dBc
