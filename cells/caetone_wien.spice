@@ -60,7 +60,7 @@ XIn4  c4n c4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 * edges mostly cancelled. The grounded part keeps C2 equal to C1.
 * The plate is driven from vdda through two inverters, so ripple on the
 * logic supply does not reach the tone through it.
-XKp1  kb    kick  vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKp1  kb    kick  vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, it drives only the second stage
 XKn1  kb    kick  vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKp2  kp    kb    vdda vdda sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ edge near 2 ns into 1.1 pF
 XKn2  kp    kb    vssa vssa sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
