@@ -5,7 +5,7 @@ ROOT    := $(CURDIR)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test model tone wake-edge layout crossings trim-crossings flow code-sweep plots mismatch-long
+.PHONY: all test model tone wake-edge layout crossings trim-crossings flow code-sweep cmp-grid plots mismatch-long
 
 LEAVES  := caetone_amp caetone_rect caetone_div
 
@@ -92,11 +92,11 @@ wake-edge: cosim layout
 			--at shift=-0.5u,0,0.5u || true; \
 	done
 
-# Shortest bench of each block, and the whole circuit's start, envelope step
-# and wake, at the crossings of process, supply, temperature and passives.
-# Every line is kept in build/crossings.log, misses too.
+# Shortest bench of each block, and the whole circuit's start, envelope step,
+# wake and first search step, at the crossings of process, supply,
+# temperature and passives. Every line is kept in build/crossings.log, misses too.
 CROSSINGS        := fast_hot_low slow_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := div reg_ac rect rect_ac preset_ac buffer_ac clamp_ac dcloop_ac loop_ac latch osc step wake
+CROSSING_BENCHES := div reg_ac rect rect_ac preset_ac buffer_ac clamp_ac cmp dcloop_ac loop_ac latch osc step wake cosim
 comma            := ,
 empty            :=
 space            := $(empty) $(empty)
@@ -107,6 +107,13 @@ crossings: cosim layout
 		signoff sim benches/recorded/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 			--samples 0 -j 4 2>&1 | tee -a build/crossings.log || true; \
 	done
+
+# Comparator alone over tt, ss and ff at 1.62, 1.8 and 1.98 V and -20, 27
+# and 85 C. Every line is kept in build/cmp_grid.log, misses too.
+cmp-grid:
+	mkdir -p build
+	signoff sim signoff/caetone.toml cmp --corner typical,slow,fast --samples 0 -j 4 \
+		--at vdd=1.62,1.8,1.98 --at temp=-20,27,85 2>&1 | tee build/cmp_grid.log || true
 
 # Whole circuit at a few loaded codes at typical, for frequency against code.
 # Every line is kept in build/code_sweep.log, misses too.

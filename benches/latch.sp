@@ -13,7 +13,7 @@ Xamp   in drive steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda 0 caetone
 Xdiv   steer steer_dc mid vpre vb_div vdda 0 caetone_div
 Xwien  tone inw hi hi lo hi lo 0 vdda 0 caetone_wien
 Xrect  i_rect i_rect vrect vbp vbn pd_n vdda 0 caetone_rect
-Xcmp   i_cmp osc vbp vbn pd_n vdda 0 caetone_cmp
+Xcmp   i_cmp osc vbn pd_n vdda 0 caetone_cmp
 * The tone DC loop is left out. Its integrator would take up the injected
 * current through mid and hold the forward gain near zero, which hides the
 * positive-feedback path that this bench reads.

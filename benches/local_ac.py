@@ -99,7 +99,7 @@ Xbias  ibias pd_n vbp vbn vbpc vb_div vpre vdda 0 caetone_bias
 Iin    i_cmp 0 {input}
 Rin    i_cmp 0 2meg
 Cin    i_cmp 0 50f
-Xdut   i_cmp osc vbp vbn pd_n vdda 0 fwd ret caetone_cmp_open
+Xdut   i_cmp osc vbn pd_n vdda 0 fwd ret caetone_cmp_open
 Vpd    pd_n 0 {vdd}
 * kit inverter of the logic on the output
 Cosc   osc 0 5f
@@ -111,7 +111,7 @@ Xamp   in tone steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda 0 caetone_
 Xdiv   steer steer_dc mid vctl vb_div vdda 0 caetone_div
 Xwien  tone in c0 c1 c2 c3 c4 kick vdda 0 caetone_wien
 Xrect  i_rect i_rect vrect vbp vbn pd_n vdda 0 caetone_rect
-Xcmp   i_cmp osc vbp vbn pd_n vdda 0 caetone_cmp
+Xcmp   i_cmp osc vbn pd_n vdda 0 caetone_cmp
 Xdut   tone vref mid vtgt vtr go vbp vbn pd_n vdda 0 fwd ret caetone_dcloop_open
 Vpd    pd_n 0 {vdd}
 Vgo    go   0 {vdd}

@@ -18,7 +18,7 @@ Xamp   in tone steer steer_dc mid i_rect i_cmp vbp vbn vbpc pd_n vdda 0 caetone_
 Xdiv   steer steer_dc mid vpre vb_div vdda 0 caetone_div
 Xwien  tone inw hi hi lo hi lo 0 vdda 0 caetone_wien
 Xrect  i_rect i_rect vrect vbp vbn pd_n vdda 0 caetone_rect
-Xcmp   i_cmp osc vbp vbn pd_n vdda 0 caetone_cmp
+Xcmp   i_cmp osc vbn pd_n vdda 0 caetone_cmp
 Xdcl   tone vref mid vtgt vtr hi vbp vbn pd_n vdda 0 caetone_dcloop
 * core wire loads, as in caetone_core
 Cw1 tone  0 100f

@@ -47,7 +47,7 @@ Rload  tone 0 50k
 .control
 set wr_vecnames
 set wr_singlescale
-save tone in v(xcore.vctl) v(xcore.vrect) i(Vdda) pd_n go
+save tone osc in v(xcore.vctl) v(xcore.vrect) i(Vdda) pd_n go
 save @r.xcore.xwien.xr1.x0.rbody[i] @c.xcore.xwien.xr1.x0.xc1.c0[i] @c.xcore.cw2[i]
 save @r.xcore.xwien.xr1.x0.rhead[i] @c.xcore.xwien.xr1.x0.xc0.c0[i]
 save @r.xcore.xwien.xr2.x0.rhead[i] @c.xcore.xwien.xr2.x0.xc0.c0[i]
@@ -62,7 +62,7 @@ let amp_out = amp_out + @r.xcore.xwien.xr2.x0.rhead[i] + @c.xcore.xwien.xr2.x0.x
 let amp_out = amp_out + @c.xcore.xwien.xc2.c1[i] + @c.xcore.xwien.xc2b0.c1[i] + @c.xcore.xwien.xc2b1.c1[i]
 let amp_out = amp_out + @c.xcore.xwien.xc2b2.c1[i] + @c.xcore.xwien.xc2b3.c1[i] + @c.xcore.xwien.xc2b4.c1[i]
 let amp_out = amp_out - @c.xcore.xwien.xck.c1[i] + @c.xcore.cw1[i] + @cload[i] + @rload[i]
-wrdata osc.txt tone v(xcore.vctl) v(xcore.vrect) amp_in amp_out
+wrdata osc.txt tone osc v(xcore.vctl) v(xcore.vrect) amp_in amp_out
 quit
 .endc
 .end

@@ -130,7 +130,7 @@ Vrc    acopy i_rect 0
 Xdiv   steer steer_dc mid vctl vb_div vdda 0 caetone_div
 Xwien  tone inw c0 c1 c2 c3 c4 kick vdda 0 caetone_wien
 Xrect  i_rect i_rect vrect vbp vbn pd_n vdda 0 caetone_rect
-Xcmp   i_cmp osc vbp vbn pd_n vdda 0 caetone_cmp
+Xcmp   i_cmp osc vbn pd_n vdda 0 caetone_cmp
 Xdcl   tone vref mid vtgt vtr vgo vbp vbn pd_n vdda 0 caetone_dcloop
 Vgo    vgo 0 {{vdd}}
 {wire_loads()}

@@ -10,6 +10,7 @@ from .amp import amplifier_harmonics
 from .count import count_figures
 from .loop import hf_margin_db
 from .ripple import ripple_peaks
+from .squaring import squaring_figures, trip_figures
 from .tone import measure_tone, overshoot_pct, start_pct, wake_time
 from .waveform import MeasurementError, read_waveform
 
@@ -70,6 +71,16 @@ def build_parser():
     count.add_argument("--rising", action="store_true",
                        help="the logic counts rising comparator edges (default: falling)")
 
+    squaring = add("squaring", "comparator edges against tone periods in the settled window")
+    squaring.add_argument("--osc", required=True, help="vector of the comparator output")
+    squaring.add_argument("--settle", type=seconds, required=True,
+                          help="the window begins here and ends with the run")
+    squaring.add_argument("--vdd", type=float, required=True, help="logic supply in V")
+
+    trip = add("trip", "input current at which a current comparator switches, in uA")
+    trip.add_argument("--input", required=True, help="vector of the input current in A")
+    trip.add_argument("--vdd", type=float, required=True, help="logic supply in V")
+
     loop = commands.add_parser("loop", help="gain margin of an opened loop away from the tone")
     loop.add_argument("file", help="wrdata file of an AC sweep")
     loop.add_argument("--magnitude", required=True, help="vector of the loop gain in dB")
@@ -100,6 +111,11 @@ def measure(arguments):
         bits = [waveform.vector(arguments.bits.format(bit)) for bit in range(arguments.width)]
         return count_figures(time, values, waveform.vector(arguments.osc), bits, arguments.vdd,
                              arguments.periods, arguments.clock, falling=not arguments.rising)
+    if arguments.command == "squaring":
+        return squaring_figures(time, values, waveform.vector(arguments.osc), arguments.settle,
+                                arguments.vdd)
+    if arguments.command == "trip":
+        return trip_figures(time, values, waveform.vector(arguments.input), arguments.vdd)
     if arguments.command == "step":
         return {"overshoot_pct": overshoot_pct(time, values, arguments.t_up, arguments.t_down)}
     figures = {"wake_us": wake_time(time, values, arguments.t0, arguments.settle) * 1e6}

@@ -10,7 +10,7 @@ Xdiv   steer steer_dc mid vctl vb_div vdda vssa caetone_div
 Xwien  tone in c0 c1 c2 c3 c4 go vdda vssa caetone_wien
 Xrect  i_rect i_rect vrect vbp vbn pd_n vdda vssa caetone_rect
 Xinteg vrect vref vctl vpre go vbn pd_n vdda vssa caetone_integ
-Xcmp   i_cmp osc vbp vbn pd_n vdda vssa caetone_cmp
+Xcmp   i_cmp osc vbn pd_n vdda vssa caetone_cmp
 Xdcl   tone vref mid vtgt vtr go vbp vbn pd_n vdda vssa caetone_dcloop
 Xhold  tone vtgt vtr go vbp vbn pd_n vdda vssa caetone_hold
 

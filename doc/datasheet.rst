@@ -82,7 +82,8 @@ The blocks are listed below.
      - bias tree from ibias, preset replica, power-down ties
      - schematic with wire loads
    * - caetone_cmp
-     - current comparator on a copy of the series-branch current
+     - current comparator on a copy of the series-branch current, squared
+       by a copy of its own gain stage
      - schematic with wire loads
    * - caetone_dcloop
      - target tap of vref, sense of the tone's DC, current-mirror OTA on
@@ -130,7 +131,7 @@ The analog core (caetone_core) has the pins below.
      - the tone, 300 mV peak around 0.62 V
    * - osc
      - out
-     - squared tone for the counter
+     - squared tone for the counter, low in power-down
    * - vdda, vssa
      - supply
      - 1.62 to 1.98 V
@@ -444,6 +445,11 @@ default code 11 and asserts fault, which stays asserted until en falls. A
 load during a search ends it without a result, so the host's code is kept
 and done stays low. Code 31 ends the search without a pair, and a tone that
 is still too slow at code 0 ends it on the nearer of codes 0 and 1.
+
+The comparator squares a copy of the series-branch current, about 5 uA
+peak, and gives osc one falling edge per tone period at every corner. Alone
+on the bias cell it switches within 0.02 uA of zero input current over tt,
+ss and ff at 1.62 to 1.98 V and -20 to 85 C (make cmp-grid).
 
 The search takes 74.7 to 87.1 us from release to done on the model at
 codes 31 and 0 (logic bench), and 95.8 us where the tone is too slow at

@@ -1050,6 +1050,60 @@ the spec benches at 1166 s and the faults at 501 s. make crossings and
 make mismatch-long were running beside it at the lowest priority, so the
 figure is an upper bound.
 
+3.60 Comparator trip at the fast corner
+---------------------------------------
+
+osc never toggled at the fast corner and at several hot or high-supply
+points, so the watchdog ended the search with fault and code 11 (+19 % at
+fast). The comparator alone on the bias cell (cmp, a +-10 uA triangle)
+showed why. With equal 2 uA limits on both sides of the starved stage, the
+two limits overlapped over most of the supply and the stage had gain only
+where one input device left its limit, so the level at which i_cmp
+crossed zero current moved from 0.92 V at slow to 1.29 V at fast (cmp with
+i_cmp and z saved). The followers hold z within a gate-source voltage of
+i_cmp, so z swung 1.06 to 1.73 V at fast, and the first output inverter
+(regular PMOS of 1/0.35) tripped below all of it.
+At typical osc switched only at +2.3 uA, half the copy's peak. Earlier
+runs with that PMOS four and eight times wider changed nothing, and a
+low-threshold one tripped at the crossings but not at fast, since the
+level of z still moved with the corner.
+
+Each attempt below was run with the cmp bench at the three corners and
+with osc at fast (signoff sim, extracted leaves).
+
+* A copy of the gain stage in place of the plain inverter, with the
+  stage's source at twice its sink (two vbp units against one vbn unit),
+  so the trip is always where the PMOS input carries the sink's current.
+  cmp tripped within 0.02 uA at every corner, and osc gave one edge per
+  tone period. The amplifier's own H3 rose from -67.4 to -58.0 dBc at
+  fast. The review of the change (design review, section 9) found that
+  i_cmp rested 0.25 V under vdda at fast and swung 0.54 V for +-5 uA.
+* Regular-threshold inputs put the rest level about 0.95 V under vdda, XMfp
+  in its own well, and 50 fF on z for the clamp's margin. i_cmp moved at
+  most 66 mV for +-5 uA at DC, but THD fell to -47.1, -44.6 and -42.0 dBc
+  at typical, slow and fast (a make test stopped once osc had run), with the
+  amplifier's H3 at -46.6 dBc at fast. On the bias cell alone (a copy of
+  cmp with a 2 MHz tone and vbp saved), vbp carried 60 to 240 uV at three
+  times the tone, against 6 to 8 uV with the old cell. The four source
+  units and the copy's sink swing between triode and saturation at every
+  edge, and their channel charge kicks vbp, which carries the amplifier's
+  input bias.
+* The sources on pd instead of vbp (a small regular PMOS, fully on while
+  enabled) and sinks of 0.42/1 bring the kick on vbp back to 4 to 13 uV.
+  With the low rest level of the second attempt, z took tens of
+  nanoseconds to cross the followers' gap through 20 fF, and i_cmp dipped
+  to 0.18 V at slow during each crossing (osc at fast read -42.9 dBc).
+
+The cell keeps the third attempt's sources and sinks with the first
+attempt's low-threshold inputs and no capacitor. cmp trips within
+0.025 uA at the 27 points of tt, ss and ff, 1.62 to 1.98 V and -20 to
+85 C (make cmp-grid), and within 0.035 uA under 8 mismatch samples at each
+corner. osc reads -47.5 and -44.1 dBc at slow and fast with one edge per
+tone period (signoff sim osc), and the clamp keeps 53 to 60 degrees. The
+rest level stays high at fast, 0.34 V under vdda at +5 uA, as it was
+before the change, and the negative half is clamped only once z reaches
+vdda (design review, section 9, C1 and C2).
+
 4 Harmonics by stage
 ====================
 

@@ -181,7 +181,8 @@ The make targets are listed below.
 | `make plots` | draws the datasheet figures in `doc/` from the sign-off and simulation run folders |
 | `make test` | runs pytest and `signoff run` on each configuration in `signoff/` side by side, and prints their logs |
 | `make wake-edge` | recorded runs of wake with the bias edge moved, outside CI |
-| `make crossings` | recorded runs of each block's shortest bench, and of the whole circuit's start, step and wake, at four corner crossings, outside CI |
+| `make crossings` | recorded runs of each block's shortest bench, and of the whole circuit's start, step, wake and first search step, at four corner crossings, outside CI |
+| `make cmp-grid` | recorded runs of the comparator alone at 27 points of process, supply and temperature, outside CI |
 | `make code-sweep` | recorded runs of the whole circuit at codes 0, 8, 16, 24 and 31 at typical, outside CI |
 | `make trim-crossings` | recorded runs of trim at the slowest and fastest tone, outside CI |
 | `make mismatch-long` | recorded runs of osc with 40 mismatch samples at typical and 8 at the crossing with res low, and the tone DC of each sample split by mirror, outside CI |
@@ -206,7 +207,7 @@ below.
 | go | in | releases the tone's hold and vctl's preset, and its rising edge kicks the tone |
 | c0 to c4 | in | capacitor code, c4 is the most significant bit |
 | tone | out | the tone, 300 mV peak around 0.62 V |
-| osc | out | squared tone for the counter |
+| osc | out | squared tone for the counter, low in power-down |
 | vdda, vssa | supply | 1.62 to 1.98 V |
 
 The pins of the control logic are given in the datasheet, section 3.
@@ -221,7 +222,7 @@ The pins of the control logic are given in the datasheet, section 3.
 | model/ | the Verilog-A model of envelope and frequency against code |
 | flow/ | the OpenROAD flow script of the control logic, its ORFS settings, SDC and Tcl steps |
 | benches/ | ngspice decks of the sign-off benches, the bias feed, the logic wrapper and the recorded runs |
-| caetone_meas/ | measurement of frequency, amplitude, THD, start, wake, overshoot, loop margin and the search count, and the flow's report reader |
+| caetone_meas/ | measurement of frequency, amplitude, THD, start, wake, overshoot, loop margin, the search count and the comparator's edges and trip current, and the flow's report reader |
 | sizing/ | gm/ID tables from ngspice sweeps of the kit's devices, and the script that makes them |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design notes, the datasheet figures, their generator `plots.py` and the layout plots |
