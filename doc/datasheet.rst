@@ -211,9 +211,9 @@ specification's.
    * - Frequency at the default code 11
      - extracted (osc)
      - 1.93 to 2.07 at typical
-     - 2.001
-     - 1.676
-     - 2.383
+     - 2.002
+     - 1.677
+     - 2.387
      - MHz
    * - Code chosen by the search on the model
      - model (trim)
@@ -225,71 +225,71 @@ specification's.
    * - Frequency error at the chosen code
      - extracted (trim)
      - -3.5 to 3.5
-     - 0.04
-     - -1.13
-     - 0.75
+     - 0.07
+     - -1.08
+     - 0.90
      - %
    * - Model against transistors at the chosen code
      - model and extracted (trim)
      - -1.5 to 1.5
-     - 0.10
-     - 0.37
-     - 0.04
+     - 0.09
+     - 0.34
+     - -0.09
      - %
    * - Settled amplitude at the default code
      - extracted (osc)
      - 282 to 318
      - 297.8
      - 296.6
-     - 305.5
+     - 305.6
      - mV
    * - Settled amplitude at the chosen code
      - extracted (trim)
      - 282 to 318
-     - 297.4
-     - 299.8
-     - 300.8
+     - 297.3
+     - 299.7
+     - 300.9
      - mV
    * - THD at the default code
      - extracted (osc)
      - at most -40
-     - -48.6
-     - -46.7
-     - -43.2
+     - -48.4
+     - -47.5
+     - -44.1
      - dBc
    * - THD at the chosen code
      - extracted (trim)
      - at most -40
-     - -48.6
-     - -46.0
-     - -43.6
+     - -48.4
+     - -46.9
+     - -44.5
      - dBc
    * - Wake-up with a stored code, to 5 % of final amplitude
      - extracted (wake)
      - at most 20
      - 9.0
-     - 9.0
+     - 9.1
      - 3.6
      - us
    * - Start from power-up at the default code
      - extracted (osc)
      - at most 30
      - 10.7
-     - 11.4
-     - 5.3
+     - 11.5
+     - 5.4
      - us
    * - Full start-up including calibration
      - model (trim)
      - at most 120
      - 80.2
      - 83.5
-     - 80.5
+     - 80.4
      - us
    * - Overshoot after a 10 % envelope step
      - extracted (step)
      - at most 20
-     - 5.2
-     - 13.7
+     - 5.5
+     - 13.5
      - 0.3
      - %
    * - Gain margin of the amplifier, network opened
@@ -302,14 +302,14 @@ specification's.
    * - DC gain of the positive-feedback path
      - extracted (latch)
      - at most 0.5
-     - 6e-11
-     - 0
+     - 7e-12
      - 1e-10
+     - 5e-11
      -
    * - Enabled power of the analog blocks
      - extracted (osc)
      - at most 0.85 at typical
-     - 0.805
+     - 0.804
      -
      -
      - mW
@@ -318,22 +318,36 @@ specification's.
      - at most 1 at fast
      -
      -
-     - 0.598
+     - 0.596
      - uA
    * - Tone DC level
      - extracted (osc)
      - 0.605 to 0.635 (project row)
      - 0.622
-     - 0.626
-     - 0.631
+     - 0.625
+     - 0.630
      - V
    * - One search step, count against the measured period
      - extracted with the logic (cosim)
-     - at most 1 at typical
-     - 0.77
-     -
-     -
+     - at most 1 (project row at slow and fast)
+     - 0.17
+     - 0.31
+     - 0.12
      - counts
+   * - Comparator edges against tone periods
+     - extracted (osc)
+     - at most 1 (project row)
+     - 0
+     - 0
+     - 0
+     - edges
+   * - Comparator input current at an output edge
+     - schematic (cmp)
+     - at most 1 (project row)
+     - 0.014
+     - 0.015
+     - 0.017
+     - uA
    * - Phase margin of the tone DC loop
      - extracted (dcloop_ac)
      - at least 60 (project row)
@@ -351,9 +365,9 @@ specification's.
    * - Start landing after go, against the settled amplitude
      - extracted (wake)
      -
-     - 89.8
-     - 86.0
-     - 114.2
+     - 90.1
+     - 86.6
+     - 114.8
      - %
    * - Frequency drift, -20 to 85 C after a 27 C trim (stretch)
      - extracted (drift)
@@ -364,11 +378,14 @@ specification's.
      - %
 
 A blank cell is a corner where the row is not judged. Under mismatch, 8
-fixed-seed samples of osc at typical give an amplitude of 294.6 to 303.1 mV,
-a THD of -50.0 to -44.2 dBc, a tone DC of 0.620 to 0.625 V and a power of
-0.793 to 0.823 mW, so every sample is within its limits. The longer run of
-40 samples (make mismatch-long) reads -52.5 to -40.7 dBc, 0.619 to 0.626 V
-and 0.771 to 0.837 mW.
+fixed-seed samples of osc at typical give an amplitude of 294.5 to 303.1 mV,
+a THD of -49.5 to -44.2 dBc, a tone DC of 0.619 to 0.626 V and a power of
+0.791 to 0.823 mW, with one comparator edge per tone period, so every
+sample is within its limits. The comparator alone switches within
+0.035 uA of zero input current in 8 samples at each corner. The longer run
+of 40 samples (make mismatch-long), made before the comparator change of
+this release, read -52.5 to -40.7 dBc, 0.619 to 0.626 V and 0.771 to
+0.837 mW.
 
 The logic's own figures come from the same run. The logic bench counts no
 failure over 17 search cases on the model, the reset test in Icarus finds no
@@ -385,11 +402,13 @@ under the plot.
 
 .. figure:: tone.png
 
-   Tone and spectrum at typical (osc).
+   Tone and spectrum at typical (osc). This figure is from the previous
+   release, before the comparator change, since it was not redrawn.
 
 .. figure:: wake.png
 
-   Wake-up from power-down with a stored code at the three corners (wake).
+   Wake-up from power-down with a stored code at the three corners (wake),
+   from the previous release, before the comparator change.
 
 .. figure:: freq_code.png
 
@@ -400,7 +419,8 @@ under the plot.
 
 .. figure:: step.png
 
-   Envelope after a 10 % step of vref at the three corners (step).
+   Envelope after a 10 % step of vref at the three corners (step), from
+   the previous release, before the comparator change.
 
 6 Calibration sequence
 ======================
@@ -519,13 +539,10 @@ is listed in ``signoff/pending`` or printed as a stretch row.
    * - Figure
      - Value
      - Note
-   * - THD with margin at the fast corner
-     - -43.2 dBc
-     - against the project's -44 dBc, set by mirror 2's own H2
    * - Start landing and wake at the crossings
      - 68 to 115 %, 15.5 us
      - against +-15 % of the settled amplitude and a 12 us aim, met at the
-       three corners (86.0 to 114.2 %, 3.6 to 9.0 us)
+       three corners (86.6 to 114.8 %, 3.6 to 9.1 us)
    * - Wake with the bias edge 0.5 us late at slow
      - no settled tone by 35 us
      - C_int is still short of vpre at go and the kicked tone decays
@@ -533,15 +550,20 @@ is listed in ``signoff/pending`` or printed as a stretch row.
      - 18.0 kHz
      - at ff, 1.62 V and 85 C with res low, against 20 kHz
    * - Amplitude at the crossings
-     - 290.9 and 311.9 mV
+     - 291.0 and 312.0 mV
      - against 300 mV +-3 %
    * - THD with margin over 40 samples
      - -40.7 dBc
-     - 3 of 40 samples at typical above the project's -44 dBc
+     - 3 of 40 samples at typical above the project's -44 dBc, run before
+       the comparator change
+   * - Comparator input at ff, 1.98 V and 85 C
+     - 0.52 V swing, 0.34 V under vdda
+     - for +-5 uA, so the copy's PMOS cascode can leave saturation (the
+       tone is still squared at every corner)
    * - Tone DC and THD under mismatch at a crossing
      - 0.586 V, -39.4 dBc
      - one of 8 samples each at ss, 1.62 V and -20 C with res low, against
        0.62 V +-15 mV and -40 dBc
    * - THD, stretch
-     - -48.6, -46.7 and -43.2 dBc at typical, slow and fast
+     - -48.4, -47.5 and -44.1 dBc at typical, slow and fast
      - against -50 dBc

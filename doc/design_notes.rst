@@ -1050,6 +1050,14 @@ the spec benches at 1166 s and the faults at 501 s. make crossings and
 make mismatch-long were running beside it at the lowest priority, so the
 figure is an upper bound.
 
+In the work on the comparator (3.60) step took 29.3 minutes at
+typical with three other runs beside it (signoff sim step), against the
+30 minutes that signoff gives a run, and in a whole sign-off run with
+recorded runs beside it step timed out at all three corners and the drift
+command at typical. Both benches now have 60 minutes. The comparator
+change did not slow the simulation: 12 us of osc at typical took 204.8 s
+with the new cell and 204.9 s with the old one, side by side.
+
 3.60 Comparator trip at the fast corner
 ---------------------------------------
 
@@ -1367,6 +1375,11 @@ diode of section 7.4, THD reads -46.7, -49.1 and -42.2 dBc, so the fast
 corner is 1.8 dB short of the target. The 8 mismatch samples read -51.1 to
 -44.7 dBc two releases back, -49.6 to -36.8 dBc in the previous release and
 -48.1 to -42.4 dBc in this one, each with its own draws (section 7.4).
+With the changed comparator (3.60), THD read -48.4, -47.5 and -44.1 dBc
+in the sign-off run, so the fast corner now meets the target by 0.1 dB,
+and the 8 samples read -49.5 to -44.2 dBc. The amplifier's own H2 at fast
+fell from -47.3 to -48.5 dBc with that change, for a reason that was not
+traced.
 
 7.2 Wake
 --------
@@ -1611,9 +1624,13 @@ was not traced further. With mismatch at ss, 1.62 V and -20 C and res low,
 
 The items below are known and not yet fixed.
 
-* THD at the fast corner is short of the -44 dBc target (sign-off run).
-  Mirror 2's own H2 is its largest share there, and the Wien network's weak
-  selectivity at twice the tone lifts it into the tone.
+* THD at the fast corner meets the -44 dBc target by 0.1 dB (sign-off
+  run). Mirror 2's own H2 is its largest share there, and the Wien
+  network's weak selectivity at twice the tone lifts it into the tone.
+* The comparator's input rests 0.34 V under vdda at ff, 1.98 V and 85 C
+  and swings 0.52 V for +-5 uA there, so the copy's PMOS cascode can leave
+  saturation and the negative half is clamped only once z reaches vdda
+  (3.60).
 * The start lands within +-15 % at the three corners (86.0 to 114.2 % in
   the sign-off run) but at 68 to 115 % at the crossings, and wake reads
   15.5 us at ss, 1.62 V and 85 C. After the first swings the envelope dips

@@ -58,22 +58,22 @@ Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and -20 C, fast is ff,
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| freq_error | trim.freq_error_pct | -3.5 to 3.5 % | 0.04 | -1.13 | 0.75 | met |
-| model_agreement | trim.model_error_pct | -1.5 to 1.5 % | 0.10 | 0.37 | 0.04 | met |
-| startup_calibrated | trim.startup_us | at most 120 us | 80.2 | 83.5 | 80.5 | met |
-| function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.001 | | | met |
-| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 297.8 | 296.6 | 305.5 | met |
-| thd | osc.thd_dbc | at most -40 dBc | -48.6 | -46.7 | -43.2 | met |
-| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -48.6 | -46.7 | -43.2 | missed at every corner |
-| thd_margin (project) | osc.thd_dbc | at most -44 dBc | -48.6 | -46.7 | -43.2 | missed at fast |
-| startup | osc.start_us | at most 30 us | 10.7 | 11.4 | 5.3 | met |
-| power | osc.power_mw | at most 0.85 mW | 0.805 | | | met |
-| wake | wake.wake_us | at most 20 us | 9.0 | 9.0 | 3.6 | met |
-| pd_current | pd.ipd_ua | at most 1 uA | | | 0.598 | met |
-| envelope_step | step.overshoot_pct | at most 20 % | 5.2 | 13.7 | 0.3 | met |
+| freq_error | trim.freq_error_pct | -3.5 to 3.5 % | 0.07 | -1.08 | 0.90 | met |
+| model_agreement | trim.model_error_pct | -1.5 to 1.5 % | 0.09 | 0.34 | -0.09 | met |
+| startup_calibrated | trim.startup_us | at most 120 us | 80.2 | 83.5 | 80.4 | met |
+| function_typical | osc.freq_mhz | 1.93 to 2.07 MHz | 2.002 | | | met |
+| amplitude, function_corners | osc.amp_mv | 282 to 318 mV | 297.8 | 296.6 | 305.6 | met |
+| thd | osc.thd_dbc | at most -40 dBc | -48.4 | -47.5 | -44.1 | met |
+| thd_fine (stretch) | osc.thd_dbc | at most -50 dBc | -48.4 | -47.5 | -44.1 | missed at every corner |
+| thd_margin (project) | osc.thd_dbc | at most -44 dBc | -48.4 | -47.5 | -44.1 | met |
+| startup | osc.start_us | at most 30 us | 10.7 | 11.5 | 5.4 | met |
+| power | osc.power_mw | at most 0.85 mW | 0.804 | | | met |
+| wake | wake.wake_us | at most 20 us | 9.0 | 9.1 | 3.6 | met |
+| pd_current | pd.ipd_ua | at most 1 uA | | | 0.596 | met |
+| envelope_step | step.overshoot_pct | at most 20 % | 5.5 | 13.5 | 0.3 | met |
 | amp_stability | loop_ac.hf_margin_db | at least 10 dB | 53.3 | 56.7 | 52.2 | met |
-| no_latch | latch.dc_loop_gain | at most 0.5 | 5.6e-11 | 0 | 1.1e-10 | met |
-| cosim_step | cosim.count_error | at most 1 count | 0.77 | | | met |
+| no_latch | latch.dc_loop_gain | at most 0.5 | 6.9e-12 | 1.1e-10 | 4.9e-11 | met |
+| cosim_step | cosim.count_error | at most 1 count | 0.17 | | | met |
 | logic_bench | logic.failures | 0 | 0 | | | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | met |
 | flow_violations | flow.violations | 0 | 0 | | | met |
@@ -84,48 +84,54 @@ Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and -20 C, fast is ff,
 A blank cell is a corner where the row is not judged. trim fits the model to
 block runs of the transistors at its corner, runs the search on the model
 through d_cosim and runs the transistors at the chosen code (11, 4 and 20 at
-typical, slow and fast). At that code the amplitude reads 297.4, 299.8 and
-300.8 mV and THD -48.6, -46.0 and -43.6 dBc, which the project's rows
+typical, slow and fast). At that code the amplitude reads 297.3, 299.7 and
+300.9 mV and THD -48.4, -46.9 and -44.5 dBc, which the project's rows
 calibrated_amplitude and calibrated_thd hold to the same limits.
 
 Over 8 fixed-seed mismatch samples of osc at typical, the amplitude runs
-from 294.6 to 303.1 mV, THD from -50.0 to -44.2 dBc, the tone DC from
-0.620 to 0.625 V and power from 0.793 to 0.823 mW, so amplitude_mismatch,
-thd_mismatch and the project's tone_dc_mismatch and thd_margin_mismatch are
-met. With 40 samples (`make mismatch-long`, outside CI, run on the same
-circuit) THD reads -52.5 to -40.7 dBc, the tone DC 0.619 to 0.626 V and
-power 0.771 to 0.837 mW. The run ends SIGNOFF OPEN on the project's row
-thd_margin (-43.2 dBc at fast against -44 dBc) and on one listed miss of
-the planted faults (below).
+from 294.5 to 303.1 mV, THD from -49.5 to -44.2 dBc, the tone DC from
+0.619 to 0.626 V and power from 0.791 to 0.823 mW, and osc gives one edge
+per tone period in every sample, so amplitude_mismatch, thd_mismatch and
+the project's tone_dc_mismatch, thd_margin_mismatch and squaring_mismatch
+are met. With 40 samples (`make mismatch-long`, outside CI, run on the
+circuit before the comparator change of this release) THD read -52.5 to
+-40.7 dBc, the tone DC 0.619 to 0.626 V and power 0.771 to 0.837 mW. The
+run ends SIGNOFF OPEN on one listed miss of the planted faults (below).
 What is not met at the corner crossings, in the start and under the longer
 mismatch run stands in `signoff/pending`. The stretch row thd_fine is
 printed as a note.
 
-The project's own rows hold the local loops, the tone DC and the drawn
-leaves. Their figures are given below, from the same run and from the runs
+The project's own rows hold the local loops, the tone DC, the comparator
+and the drawn leaves. Their figures are given below, from the same run and from the runs
 of signoff/caetone_amp.toml, signoff/caetone_rect.toml and
 signoff/caetone_div.toml, which also check DRC and LVS of each leaf.
 
 | Row | Configuration | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|---|
-| tone_dc | caetone | osc.tone_dc_v | 0.605 to 0.635 V | 0.622 | 0.626 | 0.631 |
+| tone_dc | caetone | osc.tone_dc_v | 0.605 to 0.635 V | 0.622 | 0.625 | 0.630 |
 | dc_loop_margin | caetone | dcloop_ac.pm_deg | at least 60 deg | 66.2 | 60.5 | 72.3 |
 | dc_loop_crossover | caetone | dcloop_ac.ugf_mhz | 0.02 to 0.1 MHz | 0.029 | 0.035 | 0.022 |
 | rect_loop_margin | caetone | rect_ac.pm_deg | at least 45 deg | 48.9 | 62.5 | 48.2 |
 | preset_stability | caetone | preset_ac.pm_deg | at least 45 deg | 106.0 | 112.7 | 98.7 |
 | buffer_stability | caetone | buffer_ac.pm_deg | at least 45 deg | 75.4 | 71.5 | 76.7 |
-| clamp_stability | caetone | clamp_ac.pm_deg | at least 45 deg | 52.9 | 52.8 | 62.9 |
+| clamp_stability | caetone | clamp_ac.pm_deg | at least 45 deg | 53.5 | 59.9 | 54.9 |
+| squaring | caetone | osc.edge_slip | at most 1 edges | 0 | 0 | 0 |
+| squaring_trip | caetone | cmp.trip_ua | at most 1 uA | 0.014 | 0.015 | 0.017 |
+| cosim_step_corners | caetone | cosim.count_error | at most 1 counts | 0.17 | 0.31 | 0.12 |
 | amp_regulation | caetone_amp | reg_ac.pm_deg | at least 45 deg | 74.9 | 80.2 | 74.0 |
 | rect_gain | caetone_rect | rect.gain_err_pct | -2 to 2 % | 0.17 | -0.22 | 0.58 |
 | rout_ratio | caetone_rect | rect.rout_units | 26.73 to 27.27 | 27.00 | 27.00 | 27.00 |
 | dc_into_mid | caetone_div | div.dc_error_pct | at most 10 % | 7.4 | 8.2 | 6.6 |
 
-osc also prints the amplifier's own H2 (-54.5, -53.2 and -47.3 dBc at
-typical, slow and fast) and H3 (-62.8, -56.0 and -67.4 dBc), and the ripple
-on vctl at the tone (1.49, 1.41 and 1.61 mV) and at twice the tone (0.80,
-0.94 and 0.66 mV). wake prints where the start lands, start_pct, the first
-three half-swings after go against the settled amplitude (89.8, 86.0 and
-114.2 %). reg_ac prints the amplifier's input impedance at 2 MHz (26, 59
+osc also prints the amplifier's own H2 (-54.3, -53.7 and -48.5 dBc at
+typical, slow and fast) and H3 (-62.1, -59.2 and -62.8 dBc), and the ripple
+on vctl at the tone (1.49, 1.40 and 1.63 mV) and at twice the tone (0.80,
+0.94 and 0.66 mV). squaring counts the comparator's rising edges against
+the tone's periods over the settled window, and cmp drives the comparator
+alone on the bias cell with a +-10 uA triangle and prints the input
+current at each output edge. wake prints where the start lands, start_pct,
+the first three half-swings after go against the settled amplitude (90.1,
+86.6 and 114.8 %). reg_ac prints the amplifier's input impedance at 2 MHz (26, 59
 and 32 Ohm). The three leaves' configurations end SIGNOFF PASS with no DRC
 error and an LVS match. Their planted faults, a long regulation device in
 caetone_amp and resistor units drawn short in caetone_rect, are caught. In
@@ -133,9 +139,10 @@ signoff/caetone.toml the long regulation device is a listed miss, because
 loop_ac keeps its margin with it. With mirror 1 drawn long, osc reads
 1.468 MHz at typical and function_typical catches the slip.
 
-The waveform and spectrum below come from osc at typical in the same run,
-drawn by `doc/plots.py` (`make plots`), which also draws the datasheet's
-other curves. `make tone` reruns osc at typical alone and redraws it.
+The waveform and spectrum below come from osc at typical in the sign-off
+run of the previous release, before the comparator change, drawn by
+`doc/plots.py` (`make plots`), which also draws the datasheet's other
+curves. `make tone` reruns osc at typical alone and redraws it.
 
 ![Tone at typical](doc/tone.png)
 
