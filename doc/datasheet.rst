@@ -114,7 +114,10 @@ The analog core (caetone_core) has the pins below.
      - 10 uA bias current, sunk by the core and cut in power-down
    * - vref
      - in
-     - 0.9 V amplitude reference
+     - 0.9 V amplitude reference. It must be present for at least 0.25 ms
+       before the first enable after power-up, because the tone's DC target
+       settles from it with a 50 us time constant. An earlier enable can
+       leave the tone unstarted.
    * - pd_n
      - in
      - enable of every analog block
@@ -264,14 +267,15 @@ specification's.
      - -46.9
      - -44.5
      - dBc
-   * - Wake-up with a stored code, to 5 % of final amplitude
+   * - Wake-up with code 13 stored, to 5 % of final amplitude
      - extracted (wake)
      - at most 20
      - 9.0
      - 9.1
      - 3.6
      - us
-   * - Start from power-up at the default code
+   * - Start from power-up at the default code, from the start of the
+       supply ramp with vref settled
      - extracted (osc)
      - at most 30
      - 10.7

@@ -81,10 +81,11 @@ Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and -20 C, fast is ff,
 | flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.089 | | | met |
 | drift (stretch) | drift.drift_pct | -4 to 4 % | -3.75 | | | met |
 
-A blank cell is a corner where the row is not judged. trim fits the model to
-block runs of the transistors at its corner, runs the search on the model
-through d_cosim and runs the transistors at the chosen code (11, 4 and 20 at
-typical, slow and fast). At that code the amplitude reads 297.3, 299.7 and
+A blank cell is a corner where the row is not judged. wake loads code 13
+while en is low, so its figures are for code 13 stored. trim fits the
+model to block runs of the transistors at its corner, runs the search on
+the model through d_cosim and runs the transistors at the chosen code (11,
+4 and 20 at typical, slow and fast). At that code the amplitude reads 297.3, 299.7 and
 300.9 mV and THD -48.4, -46.9 and -44.5 dBc, which the project's rows
 calibrated_amplitude and calibrated_thd hold to the same limits.
 
@@ -209,7 +210,7 @@ below.
 | Port | Direction | Function |
 |---|---|---|
 | ibias | in | 10 uA reference current, sunk by the core, cut in power-down |
-| vref | in | 0.9 V amplitude reference |
+| vref | in | 0.9 V amplitude reference, present for at least 0.25 ms before the first enable after power-up, because the tone's DC target settles from it with a 50 us time constant (an earlier enable can leave the tone unstarted) |
 | pd_n | in | enable of every analog block, from the logic |
 | go | in | releases the tone's hold and vctl's preset, and its rising edge kicks the tone |
 | c0 to c4 | in | capacitor code, c4 is the most significant bit |
