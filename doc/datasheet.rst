@@ -376,7 +376,7 @@ specification's.
    * - Frequency drift, -20 to 85 C after a 27 C trim (stretch)
      - extracted (drift)
      - -4 to 4
-     - -3.75
+     - -3.74
      -
      -
      - %

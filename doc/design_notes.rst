@@ -1647,7 +1647,7 @@ The items below are known and not yet fixed.
   (60.5 degrees at slow, 22.1 kHz at fast).
 * The tone DC target tap takes 50 us to forget the kick of the vdda ramp,
   so osc reads the tone DC a few millivolts above the target at 40 to
-  50 us (3.55). At ff, 1.62 V and 85 C it reads 0.634 V against 0.635 V.
-* The amplitude at the crossings reaches 290.9 and 311.9 mV, outside
+  50 us (3.55). At ff, 1.62 V and 85 C it reads 0.6349 V against 0.635 V
+  (make crossings of this release).
+* The amplitude at the crossings reaches 291.0 and 312.0 mV, outside
   300 mV +-3 %.
-* The stretch row drift reads -4.01 % against +-4 %.

@@ -79,7 +79,7 @@ Typical is tt, 1.8 V and 27 C, slow is ss, 1.62 V and -20 C, fast is ff,
 | flow_violations | flow.violations | 0 | 0 | | | met |
 | flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.750 | | | met |
 | flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.089 | | | met |
-| drift (stretch) | drift.drift_pct | -4 to 4 % | -3.75 | | | met |
+| drift (stretch) | drift.drift_pct | -4 to 4 % | -3.74 | | | met |
 
 A blank cell is a corner where the row is not judged. wake loads code 13
 while en is low, so its figures are for code 13 stored. trim fits the
@@ -137,7 +137,9 @@ and 32 Ohm). The three leaves' configurations end SIGNOFF PASS with no DRC
 error and an LVS match. Their planted faults, a long regulation device in
 caetone_amp and resistor units drawn short in caetone_rect, are caught. In
 signoff/caetone.toml the long regulation device is a listed miss, because
-loop_ac keeps its margin with it. With mirror 1 drawn long, osc reads
+loop_ac keeps 86 and 59 dB of margin with it at slow and fast and reads no
+margin at typical, where its sweep has no zero-phase crossing besides the
+tone's. With mirror 1 drawn long, osc reads
 1.468 MHz at typical and function_typical catches the slip.
 
 The waveform and spectrum below come from osc at typical in the sign-off
